@@ -1,0 +1,235 @@
+# Measurements on ngspice wrdata tables
+
+namespace eval measure {
+    namespace export read_table settling_time phase_margin tone figure
+}
+
+# Table with a header line of vector names (set wr_vecnames, set wr_singlescale)
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "measure: no table $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 2} {
+        error "measure: $path has no data rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "measure: $path has no header line"
+        }
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "measure: $path line $row has [llength $values] values for [llength $names] columns"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                error "measure: $path line $row holds '$value' under $name"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "measure: no column $name (have [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# Linear interpolation of a sampled waveform
+proc measure::value_at {times values time} {
+    set count [llength $times]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "measure: time $time outside the record"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Time after start until the waveform stays within tolerance of its step
+# The final value is the one at end, the initial value the one at start.
+proc measure::settling_time {times values start end tolerance} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: settling record is empty or ragged"
+    }
+    if {!($end > $start)} {
+        error "measure: settling window $start to $end is empty"
+    }
+    if {!($tolerance > 0)} {
+        error "measure: tolerance must be positive"
+    }
+    set initial [value_at $times $values $start]
+    set final [value_at $times $values $end]
+    set band [expr {$tolerance * abs($final - $initial)}]
+    if {$band == 0} {
+        error "measure: no step between $start and $end"
+    }
+
+    # last crossing out of the band, walking back from the end
+    set settled $start
+    set previous_time $end
+    set previous_error 0.0
+    for {set index [expr {[llength $times] - 1}]} {$index >= 0} {incr index -1} {
+        set time [lindex $times $index]
+        if {$time > $end} {
+            continue
+        }
+        if {$time < $start} {
+            break
+        }
+        set error [expr {abs([lindex $values $index] - $final)}]
+        if {$error > $band} {
+            # interpolate the band crossing between this sample and the later one
+            set fraction [expr {($error - $band) / ($error - $previous_error)}]
+            set settled [expr {$time + $fraction * ($previous_time - $time)}]
+            break
+        }
+        set previous_time $time
+        set previous_error $error
+    }
+    return [expr {$settled - $start}]
+}
+
+# Phase margin of a loop gain T = re + j im, positive for negative feedback
+proc measure::phase_margin {freqs re im} {
+    set count [llength $freqs]
+    if {$count < 2 || [llength $re] != $count || [llength $im] != $count} {
+        error "measure: loop-gain record is empty or ragged"
+    }
+    set previous {}
+    set phase_offset 0.0
+    set last_phase {}
+    for {set index 0} {$index < $count} {incr index} {
+        set f [lindex $freqs $index]
+        set x [lindex $re $index]
+        set y [lindex $im $index]
+        set magnitude [expr {hypot($x, $y)}]
+        set phase [expr {atan2($y, $x) * 180.0 / acos(-1)}]
+
+        # unwrap
+        if {$last_phase ne {}} {
+            while {$phase + $phase_offset - $last_phase > 180.0} {
+                set phase_offset [expr {$phase_offset - 360.0}]
+            }
+            while {$phase + $phase_offset - $last_phase < -180.0} {
+                set phase_offset [expr {$phase_offset + 360.0}]
+            }
+        }
+        set phase [expr {$phase + $phase_offset}]
+        set last_phase $phase
+
+        if {$index == 0 && $magnitude <= 1.0} {
+            error "measure: loop gain is below 1 at the lowest frequency"
+        }
+        if {$index == 0 && abs($phase) > 90.0} {
+            error "measure: loop gain starts at [format %.0f $phase] degrees, positive feedback or a swapped sign"
+        }
+        if {$previous ne {}} {
+            lassign $previous f0 m0 p0
+            if {$m0 > 1.0 && $magnitude <= 1.0} {
+                set fraction [expr {log($m0) / (log($m0) - log($magnitude))}]
+                set crossing_phase [expr {$p0 + $fraction * ($phase - $p0)}]
+                return [expr {180.0 + $crossing_phase}]
+            }
+        }
+        set previous [list $f $magnitude $phase]
+    }
+    error "measure: loop gain never falls to 1"
+}
+
+# Single-bin DFT over whole periods: amplitude and phase (degrees, cosine reference)
+proc measure::tone {times values frequency start end} {
+    if {!($frequency > 0)} {
+        error "measure: tone frequency must be positive"
+    }
+    set periods [expr {round(($end - $start) * $frequency)}]
+    if {$periods < 1} {
+        error "measure: window holds no whole period"
+    }
+    set end [expr {$start + $periods / double($frequency)}]
+    if {$start < [lindex $times 0] || $end > [lindex $times end] * (1 + 1e-12)} {
+        error "measure: window $start to $end is outside the record"
+    }
+
+    # resample evenly, trapezoid over the window
+    set steps [expr {max(64 * $periods, 512)}]
+    set delta [expr {($end - $start) / $steps}]
+    set pi [expr {acos(-1)}]
+    set sum_cos 0.0
+    set sum_sin 0.0
+    for {set step 0} {$step < $steps} {incr step} {
+        set time [expr {$start + ($step + 0.5) * $delta}]
+        set value [value_at $times $values [expr {min($time, [lindex $times end])}]]
+        set angle [expr {2.0 * $pi * $frequency * ($time - $start)}]
+        set sum_cos [expr {$sum_cos + $value * cos($angle)}]
+        set sum_sin [expr {$sum_sin + $value * sin($angle)}]
+    }
+    set a [expr {2.0 * $sum_cos / $steps}]
+    set b [expr {2.0 * $sum_sin / $steps}]
+    return [list [expr {hypot($a, $b)}] [expr {atan2(-$b, $a) * 180.0 / $pi}]]
+}
+
+# Worst of several figures, by largest value
+proc measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values to pick a worst from"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "measure: '$value' is not a number"
+        }
+        if {$value > $worst} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# Worst of several figures, by smallest value
+proc measure::least {values} {
+    set negated {}
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "measure: '$value' is not a number"
+        }
+        lappend negated [expr {-$value}]
+    }
+    return [expr {-[worst $negated]}]
+}
+
+proc measure::figure {name value} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "measure: figure $name is '$value'"
+    }
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,186 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. .. benches measure.tcl]
+
+set pi [expr {acos(-1)}]
+
+proc rc_step {tau {from 0.35} {to 0.75}} {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 1500} {incr step} {
+        set time [expr {$step * 1e-9}]
+        lappend times $time
+        lappend values [expr {$to + ($from - $to) * exp(-$time / $tau)}]
+    }
+    return [list $times $values]
+}
+
+proc two_pole_loop {gain p1 p2} {
+    set freqs {}
+    set re {}
+    set im {}
+    for {set step 0} {$step <= 400} {incr step} {
+        set f [expr {10.0 ** (1 + $step * 8.0 / 400)}]
+        set a [expr {$f / $p1}]
+        set b [expr {$f / $p2}]
+        # T = gain / ((1 + ja)(1 + jb))
+        set dr [expr {1 - $a * $b}]
+        set di [expr {$a + $b}]
+        set d2 [expr {$dr * $dr + $di * $di}]
+        lappend freqs $f
+        lappend re [expr {$gain * $dr / $d2}]
+        lappend im [expr {-$gain * $di / $d2}]
+    }
+    return [list $freqs $re $im]
+}
+
+proc write_file {name text} {
+    return [makeFile $text $name]
+}
+
+# settling time
+test settle-rc-50ns {RC step of 50 ns settles to 0.1% at 345 ns} -body {
+    lassign [rc_step 50e-9] times values
+    set settled [measure::settling_time $times $values 0 600e-9 1e-3]
+    expr {abs($settled - 345.4e-9) < 5e-9}
+} -result 1
+
+test settle-rc-100ns {twice the time constant gives twice the time} -body {
+    lassign [rc_step 100e-9] times values
+    set settled [measure::settling_time $times $values 0 1500e-9 1e-3]
+    expr {abs($settled - 690.8e-9) < 10e-9}
+} -result 1
+
+test settle-falling {a falling step reads the same as a rising one} -body {
+    lassign [rc_step 50e-9 0.75 0.35] times values
+    set settled [measure::settling_time $times $values 0 600e-9 1e-3]
+    expr {abs($settled - 345.4e-9) < 5e-9}
+} -result 1
+
+test settle-late-start {a window that starts late takes its step from its own start} -body {
+    lassign [rc_step 50e-9] times values
+    set settled [measure::settling_time $times $values 100e-9 900e-9 1e-3]
+    expr {abs($settled - 345.4e-9) < 5e-9}
+} -result 1
+
+test settle-empty-window {an empty window fails} -body {
+    lassign [rc_step 50e-9] times values
+    measure::settling_time $times $values 300e-9 300e-9 1e-3
+} -returnCodes error -match glob -result {*window*empty*}
+
+test settle-no-step {a flat record fails} -body {
+    measure::settling_time {0 1e-9 2e-9} {0.55 0.55 0.55} 0 2e-9 1e-3
+} -returnCodes error -match glob -result {*no step*}
+
+# phase margin
+test pm-two-pole {two-pole loop reads its analytic margin} -body {
+    # gain 1000, poles at 1 kHz and 1 MHz: unity near 786 kHz, margin 51.8 degrees
+    lassign [two_pole_loop 1000.0 1e3 1e6] freqs re im
+    set margin [measure::phase_margin $freqs $re $im]
+    set a 1000.0
+    # solve |T| = 1 by bisection for the reference
+    set low 1e3
+    set high 1e8
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set magnitude [expr {$a / sqrt((1 + ($middle / 1e3) ** 2) * (1 + ($middle / 1e6) ** 2))}]
+        if {$magnitude > 1} {set low $middle} else {set high $middle}
+    }
+    set reference [expr {180.0 - (atan($low / 1e3) + atan($low / 1e6)) * 180.0 / $pi}]
+    expr {abs($margin - $reference) < 0.5}
+} -result 1
+
+test pm-far-second-pole {a far second pole gives a margin near 90 degrees} -body {
+    lassign [two_pole_loop 100.0 1e3 1e9] freqs re im
+    set margin [measure::phase_margin $freqs $re $im]
+    expr {$margin > 89 && $margin < 91}
+} -result 1
+
+test pm-inverted-sign {a loop gain of the wrong sign fails} -body {
+    lassign [two_pole_loop 1000.0 1e3 1e6] freqs re im
+    set negated_re {}
+    set negated_im {}
+    foreach x $re y $im {
+        lappend negated_re [expr {-$x}]
+        lappend negated_im [expr {-$y}]
+    }
+    measure::phase_margin $freqs $negated_re $negated_im
+} -returnCodes error -match glob -result {*positive feedback*}
+
+test pm-no-crossing {a loop that never reaches unity fails} -body {
+    lassign [two_pole_loop 0.5 1e3 1e6] freqs re im
+    measure::phase_margin $freqs $re $im
+} -returnCodes error -match glob -result {*below 1*}
+
+test pm-no-fall {a loop that stays above unity fails} -body {
+    measure::phase_margin {1 10 100} {1e4 1e4 1e4} {0 0 0}
+} -returnCodes error -match glob -result {*never falls*}
+
+# single-bin DFT
+test tone-amplitude {a 5 kHz tone of 0.1 V reads back within 0.01 dB} -body {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 4000} {incr step} {
+        set time [expr {$step * 0.1e-6}]
+        lappend times $time
+        lappend values [expr {0.55 + 0.1 * cos(2 * $pi * 5e3 * $time + 0.3) + 0.02 * cos(2 * $pi * 15e3 * $time)}]
+    }
+    lassign [measure::tone $times $values 5e3 0 400e-6] amplitude phase
+    list [expr {abs(20 * log10($amplitude / 0.1)) < 0.01}] [expr {abs($phase - 0.3 * 180 / $pi) < 0.2}]
+} -result {1 1}
+
+test tone-half-amplitude {half the amplitude reads 6 dB lower} -body {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 2000} {incr step} {
+        set time [expr {$step * 0.1e-6}]
+        lappend times $time
+        lappend values [expr {0.05 * sin(2 * $pi * 5e3 * $time)}]
+    }
+    lassign [measure::tone $times $values 5e3 0 200e-6] amplitude phase
+    list [expr {abs(20 * log10($amplitude / 0.1) + 6.02) < 0.01}] [expr {abs($phase + 90) < 0.2}]
+} -result {1 1}
+
+test tone-short-window {a window shorter than one period fails} -body {
+    measure::tone {0 1e-6 2e-6} {0 1 0} 5e3 0 2e-6
+} -returnCodes error -match glob -result {*no whole period*}
+
+# worst picks
+test worst-both-orders {largest of unequal values in both orders} -body {
+    list [measure::worst {310 285}] [measure::worst {285 310}] [measure::least {61 74}] [measure::least {74 61}]
+} -result {310 310 61 61}
+
+test worst-garbled {a non-number fails} -body {
+    measure::worst {310 abc}
+} -returnCodes error -match glob -result {*not a number*}
+
+# tables
+test table-read {a wrdata table reads by column name} -body {
+    set path [write_file good.txt " time            v(out)\n 0.0e+00  5.5e-01\n 1.0e-09  5.6e-01\n"]
+    dict get [measure::read_table $path] v(out)
+} -result {5.5e-01 5.6e-01}
+
+test table-missing {a missing table fails} -body {
+    measure::read_table [file join [temporaryDirectory] absent.txt]
+} -returnCodes error -match glob -result {*no table*}
+
+test table-garbled {a garbled entry fails} -body {
+    set path [write_file garbled.txt " time  v(out)\n 0.0 0.55\n 1e-9 nan\n"]
+    measure::read_table $path
+} -returnCodes error -match glob -result {*holds*}
+
+test table-ragged {a short row fails} -body {
+    set path [write_file ragged.txt " time  v(out)\n 0.0 0.55\n 1e-9\n"]
+    measure::read_table $path
+} -returnCodes error -match glob -result {*values for*}
+
+test table-headerless {a table without its header fails} -body {
+    set path [write_file bare.txt " 0.0 0.55\n 1e-9 0.56\n"]
+    measure::read_table $path
+} -returnCodes error -match glob -result {*header*}
+
+test figure-nan {a figure that is not a number fails} -body {
+    measure::figure pm_mid_deg nan
+} -returnCodes error -match glob -result {*pm_mid_deg*}
+
+cleanupTests
