@@ -1,6 +1,8 @@
 * Transmission gate, sg13_lv, long channel
 
 .subckt tgate a b on onb vdd vss wn=2u wp=4u l=0.5u
+* default sizes suit a signal-side switch up to 0.3 pF (8 kOhm worst at ss_cold)
+* long channel for its lower threshold at mid-rail and 1.08 V
 
 * switch pair
 * 0.34 um is the kit's end-diffusion length for one finger
