@@ -3,28 +3,43 @@
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG := signoff/filter.toml
+OWN := benches/own.toml
 
 include mk/rtl.mk
 
-.PHONY: all design test test-tcl signoff passband clean
+.PHONY: all design networks test passband stopband ota-gain clockgen test-path crossings clean
 
-all: design rtl
+all: design networks rtl
 
-# capacitor synthesis, writes circuits/capacitors.spice and design/realised.tcl
+# capacitor synthesis, writes circuits/capacitors.spice, design/realised.tcl and design/report.txt
 design:
 	$(TCLSH) design/synth.tcl
 
-# unit tests of the synthesis and of the measurement library, then sign-off
+# loop-bench networks cut from the stage netlists
+networks:
+	$(TCLSH) benches/loop_networks.tcl
+
+# unit tests, generated-file check, then every sign-off configuration
 test: all
 	$(TCLSH) tests/run.tcl
 
-signoff: all
-	$(SIGNOFF) run $(CONFIG)
-
 # main job: synthesis, then the whole-circuit passband run at tt with its plot
 passband: all
-	$(SIGNOFF) sim $(CONFIG) passband --corner tt
+	$(SIGNOFF) sim $(OWN) passband --corner tt
 	$(TCLSH) scripts/plot_passband.tcl
+
+stopband: all
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(OWN) stopband --corner $$corner; done
+
+# block benches without a locked row, outside CI
+ota-gain: all
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(OWN) ota_gain --corner $$corner --at temp=-40,95; done
+
+clockgen: all
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(OWN) clockgen --corner $$corner; done
+
+test-path: all
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(OWN) test_path --corner $$corner; done
 
 clean:
 	rm -rf build

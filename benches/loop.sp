@@ -4,28 +4,29 @@
 * cut from the stage netlists by benches/loop_networks.tcl. Neighbouring OTA outputs and stage
 * inputs are AC grounds at vref, other summing nodes at vgnd.
 * The break sits between the network's summing node a and the OTA input b.
-* Two 1 GOhm resistors set the output near vref at DC and are open at the crossover.
-* Larger ones let the off switches' junction leakage pull the summing node away.
+* A DC servo through a 1 GH inductor holds the output at vref whatever the offset, and is
+* open from 1 kHz up. Resistive DC paths left the operating point to gmin stepping, which
+* failed and parked the outputs near 1 V.
 
 .include circuits/capacitors.spice
 .include benches/include/loop_networks.spice
 
-.param vset = {2*vgnd - vref}
 
-.subckt position a b o vgnd vref vset ib vdd vss
+.subckt position a b o vgnd vref ib vdd vss
 xota vgnd b o ib vdd vss ota
-rdc1 o a 1e9
-rdc2 a vset 1e9
+eservo servo vgnd o vref 1
+lservo servo a 1g
 .ends position
 
-* supplies and references through their source impedances
+* supplies and references
+* Nearly ideal here: on chip vgnd and vref carry 10 pF each, an AC ground at the crossover.
+* With 100 Ohm the ten positions share one resistive node and the operating point fails at -40 C.
 vsupply supply 0 {vdd}
-rsupply supply vdd 1
+rsupply supply vdd 1m
 vvgnd vgnd_source 0 {vgnd}
-rvgnd vgnd_source vgnd 100
+rvgnd vgnd_source vgnd 1m
 vvref vref_source 0 {vref}
-rvref vref_source vref 100
-vvset vset 0 {vset}
+rvref vref_source vref 1m
 vsignal sig 0 {vref}
 
 * bias, two cells for ten positions
@@ -36,50 +37,45 @@ xbias2 ibias2 ib8 ib9 ib10 vdd vdd vdd vdd vdd 0 bias
 
 * positions, each with its break source and injection current
 xn1 a1 o1 sig vgnd vref vdd 0 net_ota1_p1
-xp1 a1 b1 o1 vgnd vref vset ib1 vdd 0 position
+xp1 a1 b1 o1 vgnd vref ib1 vdd 0 position
 vb1 b1 a1 dc 0 ac 1
 ii1 0 a1 dc 0 ac 0
 xn2 a2 o2 sig vgnd vref vdd 0 net_ota1_p2
-xp2 a2 b2 o2 vgnd vref vset ib2 vdd 0 position
+xp2 a2 b2 o2 vgnd vref ib2 vdd 0 position
 vb2 b2 a2 dc 0 ac 1
 ii2 0 a2 dc 0 ac 0
 xn3 a3 o3 sig vgnd vref vdd 0 net_ota2_p1
-xp3 a3 b3 o3 vgnd vref vset ib3 vdd 0 position
+xp3 a3 b3 o3 vgnd vref ib3 vdd 0 position
 vb3 b3 a3 dc 0 ac 1
 ii3 0 a3 dc 0 ac 0
 xn4 a4 o4 sig vgnd vref vdd 0 net_ota2_p2
-xp4 a4 b4 o4 vgnd vref vset ib4 vdd 0 position
+xp4 a4 b4 o4 vgnd vref ib4 vdd 0 position
 vb4 b4 a4 dc 0 ac 1
 ii4 0 a4 dc 0 ac 0
 xn5 a5 o5 sig vgnd vref vdd 0 net_ota3_p1
-xp5 a5 b5 o5 vgnd vref vset ib5 vdd 0 position
+xp5 a5 b5 o5 vgnd vref ib5 vdd 0 position
 vb5 b5 a5 dc 0 ac 1
 ii5 0 a5 dc 0 ac 0
 xn6 a6 o6 sig vgnd vref vdd 0 net_ota3_p2
-xp6 a6 b6 o6 vgnd vref vset ib6 vdd 0 position
+xp6 a6 b6 o6 vgnd vref ib6 vdd 0 position
 vb6 b6 a6 dc 0 ac 1
 ii6 0 a6 dc 0 ac 0
 xn7 a7 o7 sig vgnd vref vdd 0 net_ota4_p1
-xp7 a7 b7 o7 vgnd vref vset ib7 vdd 0 position
+xp7 a7 b7 o7 vgnd vref ib7 vdd 0 position
 vb7 b7 a7 dc 0 ac 1
 ii7 0 a7 dc 0 ac 0
 xn8 a8 o8 sig vgnd vref vdd 0 net_ota4_p2
-xp8 a8 b8 o8 vgnd vref vset ib8 vdd 0 position
+xp8 a8 b8 o8 vgnd vref ib8 vdd 0 position
 vb8 b8 a8 dc 0 ac 1
 ii8 0 a8 dc 0 ac 0
 xn9 a9 o9 sig vgnd vref vdd 0 net_ota5_p1
-xp9 a9 b9 o9 vgnd vref vset ib9 vdd 0 position
+xp9 a9 b9 o9 vgnd vref ib9 vdd 0 position
 vb9 b9 a9 dc 0 ac 1
 ii9 0 a9 dc 0 ac 0
 xn10 a10 o10 sig vgnd vref vdd 0 net_ota5_p2
-xp10 a10 b10 o10 vgnd vref vset ib10 vdd 0 position
+xp10 a10 b10 o10 vgnd vref ib10 vdd 0 position
 vb10 b10 a10 dc 0 ac 1
 ii10 0 a10 dc 0 ac 0
-
-* operating point hints, since the 1 GOhm loops converge slowly from scratch
-.nodeset v(a1)={vgnd} v(a2)={vgnd} v(a3)={vgnd} v(a4)={vgnd} v(a5)={vgnd} v(a6)={vgnd} v(a7)={vgnd} v(a8)={vgnd} v(a9)={vgnd} v(a10)={vgnd}
-+ v(b1)={vgnd} v(b2)={vgnd} v(b3)={vgnd} v(b4)={vgnd} v(b5)={vgnd} v(b6)={vgnd} v(b7)={vgnd} v(b8)={vgnd} v(b9)={vgnd} v(b10)={vgnd}
-+ v(o1)={vref} v(o2)={vref} v(o3)={vref} v(o4)={vref} v(o5)={vref} v(o6)={vref} v(o7)={vref} v(o8)={vref} v(o9)={vref} v(o10)={vref}
 
 .control
 set num_threads=1

@@ -198,6 +198,27 @@ proc measure::tone {times values frequency start end} {
     return [list [expr {hypot($a, $b)}] [expr {atan2(-$b, $a) * 180.0 / $pi}]]
 }
 
+# Windows where a logic waveform is high: {rise fall} pairs, each fall moved earlier by guard
+proc measure::high_windows {times values threshold guard} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: phase record is empty or ragged"
+    }
+    set result {}
+    set start {}
+    set last [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$last < $threshold && $value >= $threshold} {
+            set start $time
+        }
+        if {$last >= $threshold && $value < $threshold && $start ne {}} {
+            lappend result [list $start [expr {$time - $guard}]]
+            set start {}
+        }
+        set last $value
+    }
+    return $result
+}
+
 # Worst of several figures, by largest value
 proc measure::worst {values} {
     if {[llength $values] == 0} {

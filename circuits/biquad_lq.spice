@@ -1,6 +1,10 @@
 * low-Q Martin-Sedra biquad, bottom-plate switched
 .subckt biquad_lq in out mid vgnd vref p1 p1b p2 p2b p1d p1db p2d p2db iba ibb vdd vss
 
+* switch sizes, every L 0.5 um
+* signal side 2/4 um, 8 kOhm worst at ss_cold, about 25 ns to 0.1% on 0.3 pF
+* virtual-ground side 1/4 um, PMOS-heavy because both devices are weak at 0.8 V and 1.08 V
+
 * first integrator, integrates in phase 1
 xa vgnd suma mid iba vdd vss ota
 xc10 suma mid cap_lq_c10

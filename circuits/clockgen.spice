@@ -3,82 +3,59 @@
 .subckt clockgen clk p1 p1b p2 p2b p1d p1db p2d p2db vdd vss
 
 * clock input
-xinclk0 clkn clk vdd vss sg13g2_inv_1
-xinclk1 ck clkn vdd vss sg13g2_inv_1
-xinclk2 ckb ck vdd vss sg13g2_inv_1
+xinvclk ckb clk vdd vss sg13g2_inv_1
 
-* phase gates
-* Each phase may start only once the other half's delayed phase has been low for
-* the RC delay below, so the non-overlap follows rppd and cap_cmim, not the gate delays.
-xgate1 g1 ck enable1 vdd vss sg13g2_nand2_1
-xgate2 g2 ckb enable2 vdd vss sg13g2_nand2_1
+* phase 1
+* The delayed phase is the NOR of the phase and its RC-lagged copy, so it rises with
+* the advanced phase and falls 2 to 5 ns after it. Its rise adds no separate edge to simulate.
+xgate1 phase1b clk enable1 vdd vss sg13g2_nand2_1
+xdrv1 p1 phase1b vdd vss sg13g2_inv_4
+xinv1 phase1 phase1b vdd vss sg13g2_inv_1
+xdrv1b p1b phase1 vdd vss sg13g2_inv_4
+xlagres1 phase1 lag1 vss rppd w=0.5u l=11.5u b=1
+xlagcap1 lag1 vss cap_cmim w=12u l=12u
+xnor1 late1b phase1 lag1 vdd vss sg13g2_nor2_1
+xdrv1d p1d late1b vdd vss sg13g2_inv_4
+xinv1d late1 late1b vdd vss sg13g2_inv_1
+xdrv1db p1db late1 vdd vss sg13g2_inv_4
 
-* advanced phase 1
-* inv_8 drivers give 1.2 ns edges into 1 pF at ss_cold
-xadv1a a1 g1 vdd vss sg13g2_inv_2
-xadv1b a1n a1 vdd vss sg13g2_inv_2
-xdrv1 p1 a1n vdd vss sg13g2_inv_8
-xdrv1b p1b a1 vdd vss sg13g2_inv_8
-
-* advanced phase 2
-xadv2a a2 g2 vdd vss sg13g2_inv_2
-xadv2b a2n a2 vdd vss sg13g2_inv_2
-xdrv2 p2 a2n vdd vss sg13g2_inv_8
-xdrv2b p2b a2 vdd vss sg13g2_inv_8
-
-* delayed phase 1
-* eight dlygate4sd3 cells for a lag of 2 to 4.5 ns over the corners
-xdly1a d1a a1 vdd vss sg13g2_dlygate4sd3_1
-xdly1b d1b d1a vdd vss sg13g2_dlygate4sd3_1
-xdly1c d1c d1b vdd vss sg13g2_dlygate4sd3_1
-xdly1d d1d d1c vdd vss sg13g2_dlygate4sd3_1
-xdly1e d1e d1d vdd vss sg13g2_dlygate4sd3_1
-xdly1f d1f d1e vdd vss sg13g2_dlygate4sd3_1
-xdly1g d1g d1f vdd vss sg13g2_dlygate4sd3_1
-xdly1h d1 d1g vdd vss sg13g2_dlygate4sd3_1
-xdel1a d1n d1 vdd vss sg13g2_inv_2
-xdel1b d1p d1n vdd vss sg13g2_inv_2
-xdrv1d p1d d1n vdd vss sg13g2_inv_8
-xdrv1db p1db d1p vdd vss sg13g2_inv_8
-
-* delayed phase 2
-xdly2a d2a a2 vdd vss sg13g2_dlygate4sd3_1
-xdly2b d2b d2a vdd vss sg13g2_dlygate4sd3_1
-xdly2c d2c d2b vdd vss sg13g2_dlygate4sd3_1
-xdly2d d2d d2c vdd vss sg13g2_dlygate4sd3_1
-xdly2e d2e d2d vdd vss sg13g2_dlygate4sd3_1
-xdly2f d2f d2e vdd vss sg13g2_dlygate4sd3_1
-xdly2g d2g d2f vdd vss sg13g2_dlygate4sd3_1
-xdly2h d2 d2g vdd vss sg13g2_dlygate4sd3_1
-xdel2a d2n d2 vdd vss sg13g2_inv_2
-xdel2b d2p d2n vdd vss sg13g2_inv_2
-xdrv2d p2d d2n vdd vss sg13g2_inv_8
-xdrv2db p2db d2p vdd vss sg13g2_inv_8
+* phase 2
+xgate2 phase2b ckb enable2 vdd vss sg13g2_nand2_1
+xdrv2 p2 phase2b vdd vss sg13g2_inv_4
+xinv2 phase2 phase2b vdd vss sg13g2_inv_1
+xdrv2b p2b phase2 vdd vss sg13g2_inv_4
+xlagres2 phase2 lag2 vss rppd w=0.5u l=11.5u b=1
+xlagcap2 lag2 vss cap_cmim w=12u l=12u
+xnor2 late2b phase2 lag2 vdd vss sg13g2_nor2_1
+xdrv2d p2d late2b vdd vss sg13g2_inv_4
+xinv2d late2 late2b vdd vss sg13g2_inv_1
+xdrv2db p2db late2 vdd vss sg13g2_inv_4
 
 * non-overlap delay, phase 2 to phase 1
-* 100 kOhm and 0.2 pF: RC of 20 ns, about 14 ns to the inverter threshold
-xres1 p2db rc1 vss rppd w=0.5u l=23.4u b=7
-xcap1 rc1 vss cap_cmim w=11.5u l=11.5u
-xsharp1a rc1n rc1 vdd vss sg13g2_inv_1
-xsharp1b enable1 rc1n vdd vss sg13g2_inv_1
+* The enable ramp drives the NAND directly. The reset transistor empties the cap as
+* soon as p2d rises, because a slow RC decay towards ground costs many time steps.
+xres1 p2db enable1 vss rppd w=0.5u l=23.4u b=7
+xcap1 enable1 vss cap_cmim w=11.5u l=11.5u
+xreset1 enable1 p2d vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties 0.2 pF within the p2d edge
 
 * non-overlap delay, phase 1 to phase 2
-xres2 p1db rc2 vss rppd w=0.5u l=23.4u b=7
-xcap2 rc2 vss cap_cmim w=11.5u l=11.5u
-xsharp2a rc2n rc2 vdd vss sg13g2_inv_1
-xsharp2b enable2 rc2n vdd vss sg13g2_inv_1
+xres2 p1db enable2 vss rppd w=0.5u l=23.4u b=7
+xcap2 enable2 vss cap_cmim w=11.5u l=11.5u
+xreset2 enable2 p1d vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties 0.2 pF within the p1d edge
 
 * estimated wire load
-cwire1 rc1 vss 3f
-cwire2 rc2 vss 3f
-cwire3 p1 vss 5f
-cwire4 p1b vss 5f
-cwire5 p2 vss 5f
-cwire6 p2b vss 5f
-cwire7 p1d vss 5f
-cwire8 p1db vss 5f
-cwire9 p2d vss 5f
-cwire10 p2db vss 5f
+cwire1 enable1 vss 3f
+cwire2 enable2 vss 3f
+cwire3 lag1 vss 3f
+cwire4 lag2 vss 3f
+cwire5 p1 vss 5f
+cwire6 p1b vss 5f
+cwire7 p2 vss 5f
+cwire8 p2b vss 5f
+cwire9 p1d vss 5f
+cwire10 p1db vss 5f
+cwire11 p2d vss 5f
+cwire12 p2db vss 5f
 
 * start-up guess
 * The operating point does not converge below about 0 C on the slow corner from an

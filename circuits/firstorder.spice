@@ -1,6 +1,10 @@
 * bilinear first-order section, zero at z = -1
 .subckt firstorder in out vgnd vref p1 p1b p2 p2b p1d p1db p2d p2db ib vdd vss
 
+* switch sizes, every L 0.5 um
+* signal side 2/4 um, 8 kOhm worst at ss_cold, about 25 ns to 0.1% on 0.3 pF
+* virtual-ground side 1/4 um, PMOS-heavy because both devices are weak at 0.8 V and 1.08 V
+
 * integrator, takes charge in both phases
 xc vgnd sum out ib vdd vss ota
 xc30 sum out cap_fo_c30

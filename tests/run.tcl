@@ -41,7 +41,7 @@ foreach suite [lsort [glob -nocomplain tests/*/all.tcl tests/*/*.test]] {
 }
 
 # generated files must equal what their generator just wrote
-set changed [exec git status --porcelain -- circuits/capacitors.spice design/realised.tcl design/report.txt]
+set changed [exec git status --porcelain -- circuits/capacitors.spice design/realised.tcl design/report.txt benches/include/loop_networks.spice]
 if {$changed ne ""} {
     puts "generated files differ from the committed ones:\n$changed"
 }

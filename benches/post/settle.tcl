@@ -6,24 +6,8 @@ set times [measure::column $table time]
 set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
 
 # phase windows: from the advanced phase rising to 1 ns before it falls
-proc windows {times values threshold} {
-    set result {}
-    set start {}
-    foreach time $times value $values {
-        if {[info exists last] && $last < $threshold && $value >= $threshold} {
-            set start $time
-        }
-        if {[info exists last] && $last >= $threshold && $value < $threshold && $start ne {}} {
-            lappend result [list $start [expr {$time - 1e-9}]]
-            set start {}
-        }
-        set last $value
-    }
-    return $result
-}
-
-set phases [concat [windows $times [measure::column $table p1] $threshold] \
-    [windows $times [measure::column $table p2] $threshold]]
+set phases [concat [measure::high_windows $times [measure::column $table p1] $threshold 1e-9] \
+    [measure::high_windows $times [measure::column $table p2] $threshold 1e-9]]
 if {[llength $phases] < 8} {
     error "settle: only [llength $phases] phase windows in the record"
 }

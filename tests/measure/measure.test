@@ -145,6 +145,27 @@ test tone-short-window {a window shorter than one period fails} -body {
     measure::tone {0 1e-6 2e-6} {0 1 0} 5e3 0 2e-6
 } -returnCodes error -match glob -result {*no whole period*}
 
+# phase windows
+test windows-square {a clock of 1 us gives one window a period, guarded at the fall} -body {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 400} {incr step} {
+        set time [expr {$step * 10e-9}]
+        lappend times $time
+        lappend values [expr {fmod($time + 0.25e-6, 1e-6) < 0.5e-6 ? 1.2 : 0.0}]
+    }
+    set windows [measure::high_windows $times $values 0.6 1e-9]
+    list [llength $windows] [format %.3g [lindex $windows 0 0]] [format %.4g [lindex $windows 0 1]]
+} -result {3 7.5e-07 1.249e-06}
+
+test windows-open-end {a phase still high at the end of the record gives no window} -body {
+    measure::high_windows {0 1e-9 2e-9 3e-9} {0 1.2 1.2 1.2} 0.6 1e-9
+} -result {}
+
+test windows-ragged {a ragged phase record fails} -body {
+    measure::high_windows {0 1e-9} {0} 0.6 1e-9
+} -returnCodes error -match glob -result {*ragged*}
+
 # worst picks
 test worst-both-orders {largest of unequal values in both orders} -body {
     list [measure::worst {310 285}] [measure::worst {285 310}] [measure::least {61 74}] [measure::least {74 61}]

@@ -1,0 +1,76 @@
+# impmonitorfilter datasheet
+
+impmonitorfilter is a fifth-order elliptic switched-capacitor low-pass filter for the monitor
+ADC of an optical-link transceiver. The sense voltage passes a passive RC prefilter (rppd and
+cap_cmim, pole at 199 kHz), a unity-gain input buffer and three stages: a bilinear first-order
+section, a low-Q Martin-Sedra biquad and a high-Q Martin-Sedra biquad. Every stage is
+stray-insensitive with bottom-plate switching, and every OTA is the same single-ended folded
+cascode with an NMOS input pair at vgnd = 0.80 V. Switched capacitors discharge to
+vref = 0.55 V on their output side, so every OTA output rests at 0.55 V and swings from 0.35 to
+0.75 V.
+
+## Response
+
+The prototype is designed in the z-domain with the bilinear transform at 1 MHz. The figures
+below are from `design/report.txt` (the realised capacitor list, no circuit simulation).
+
+| figure | value |
+|---|---|
+| passband ripple | 0.1 dB to 25 kHz |
+| gain at 5 kHz | -0.064 dB |
+| gain at 25 kHz | -0.099 dB |
+| attenuation at 60 kHz | 56.5 dB |
+| poles | 15.07 kHz (real), 21.23 kHz Q 0.99, 27.07 kHz Q 4.03 |
+| zeros | 48.06 kHz, 73.46 kHz, 500 kHz (z = -1) |
+| total capacitance | 92.13 units of 99.7 fF, plus the prefilter's 4.94 pF |
+
+The output is inverted about vref, because each stage inverts. The prefilter attenuates the
+data spectrum that folds around the clock by only 14 dB at 975 kHz (12 dB at ff_hot), which is
+the price of a pole at 200 kHz.
+
+Each capacitor is whole 8.1 um square units plus one remainder square, sized with the kit's
+area (1.5 fF/um2) and perimeter (40 aF/um) terms. Whole units alone would move the gain by
+-0.7 dB at 15 kHz.
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | |
+| vin | in | 0.35 to 0.75 V | sense voltage |
+| vout | out | 0.35 to 0.75 V | filter output, for a 1 pF ADC sampling capacitor, valid at the end of phase 2 (clk low) |
+| clk | in | CMOS, 1 MHz | phase 1 while high, phase 2 while low |
+| vgnd | in | 0.80 V | OTA virtual ground, decoupled on chip with 10 pF |
+| vref | in | 0.55 V | output reference, decoupled on chip with 10 pF |
+| ibias | in | 10 uA into the pin | bias current |
+| test_out | out | 0.35 to 0.75 V | test pin, for 10 pF in parallel with 1 MOhm |
+| rst_n, sclk, sdi, sle | in | CMOS | test register reset, clock (10 MHz at most), data, load strobe |
+| sdo | out | CMOS | test register read-back (shift-register bit 3) |
+
+## Test register
+
+The tester shifts a 4-bit word into sdi on rising sclk while sle is low, bit 3 first. A load is
+two rising sclk edges with sle high. The first edge deselects every node (the mux output is tied
+to vref and test_en is kept), and the second copies the word to the output register, so two mux
+gates are never on together. rst_n clears both registers and leaves the test path off.
+
+| bits | name | function |
+|---|---|---|
+| 3 | test_en | powers the test buffer and enables the mux |
+| 2:0 | test_sel | 1 to 5 select ota1 to ota5, 6 the input buffer output, 0 and 7 nothing |
+
+For example, selecting ota3 with the test path on takes the bit sequence 1, 0, 1, 1 on sdi,
+then two strobe edges.
+
+| code | node | stage |
+|---|---|---|
+| 1 | ota1 | first-order section output |
+| 2 | ota2 | low-Q biquad, first integrator |
+| 3 | ota3 | low-Q biquad output |
+| 4 | ota4 | high-Q biquad, first integrator |
+| 5 | ota5 | high-Q biquad output (vout) |
+| 6 | inbuf | input buffer output |
+
+## Measured figures
+
+Results of the transistor benches are in the README's table, each with the run that made it.
