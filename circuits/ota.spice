@@ -55,6 +55,9 @@ xmp8 vci ib vdd vdd sg13_lv_pmos w=10u l=0.8u as=3.4p ad=3.4p ps=20.68u pd=20.68
 xmc3 vci vci nci vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ one cascode finger
 xrc nci tail vss rppd w=0.5u l=115.4u $ 60 kOhm
 xcci vci tail cap_cmim w=18u l=18u
+* A large kick collapses one folding node and knocks vci, so the resistor is bypassed to
+* shorten its recovery.
+xcrc nci tail cap_cmim w=25u l=25u $ 1 pF
 
 * bias decoupling
 * The folding nodes swing 0.4 V during a step and couple into vbp through the sources' Cgd.
