@@ -17,5 +17,7 @@ microsecond. Raising chgtol looked like a cure, but those runs had stopped early
 too small", so the counts were wrong.
 
 The passband and stopband benches therefore run outside CI (`make passband`, `make stopband`),
-and their rows stand in the pending list. The clock generator is reworked for a cheap, robust
-transient, and the remaining cost of the switch and amplifier edges is still open.
+and their rows stand in the pending list. The reworked clock generator (see the note on its
+simulation cost) halves its own count and no longer stops, but the whole circuit still needs
+several hundred points per microsecond, so the cost of the switch and amplifier edges is still
+open.
