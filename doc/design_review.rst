@@ -31,8 +31,9 @@ the test or run that covers the case, or says that the part which brings it is n
      - high
      - Every whole-circuit transient starts from ``.ic`` on both plates of each unswitched
        capacitor and measures from cycle 350 on. Tones start at t = 0.
-     - ``passband`` and ``stopband`` benches. The drift and pre-settle comparisons come with
-       the step bench, which is not built yet.
+     - ``passband`` and ``stopband`` benches, which run outside CI and have not finished a
+       run yet. The drift and pre-settle comparisons come with the step bench, which is not
+       built yet.
    * - R3
      - Settling to 0.1% is 12 to 72 uV, below ngspice's default tolerance at 0.55 V.
      - medium
@@ -45,8 +46,8 @@ the test or run that covers the case, or says that the part which brings it is n
        0.8 us recovery, leaving 0.3 to 0.46 mV at 400 ns.
      - medium
      - The input buffer (inbuf) sits between the prefilter and stage 1.
-     - ``settle`` (ota1, ota2 behind the transistor inbuf) and the ``inbuf`` phase-margin
-       rows.
+     - ``settle`` (ota1, the first stage, behind the transistor inbuf) and the ``inbuf``
+       phase-margin rows.
    * - R5
      - A model with the nominal prefilter differs from the transistors by up to 1.8 mV over
        100 samples at the extreme corners.
@@ -75,7 +76,8 @@ the test or run that covers the case, or says that the part which brings it is n
      - low
      - The mux ties its output to vref when nothing is selected, and the register passes
        through no node between two codes.
-     - ``benches/test_path.sp``. The toggling run against a quiet run is not built yet.
+     - ``benches/test_path.sp`` (make target). The toggling run against a quiet run is not
+       built yet.
    * - S1
      - A settle bench that drives one OTA alone passes ota5 at 400 ns while, in the filter,
        ota5 follows ota3's exponential through c23 and needs about 535 ns.

@@ -24,14 +24,28 @@ The output is inverted about vref, because each of the three stages inverts
 
 ## Results
 
-Figures come from `signoff run signoff/filter.toml` on the schematic (no block is drawn yet).
-The table gives the worst value over the corners and temperatures that the row is run at.
-Rows that are not met or not built yet stand in `signoff/pending`.
+Figures come from `signoff run signoff/filter.toml` on the schematic (no block is drawn yet), at
+tt, ss_cold and ff_hot, each at -40 and 95 C. The table gives the worst value over those six
+runs. Rows that are not met or not built yet stand in `signoff/pending` with their reasons.
 
-| row | figure | limit | result | corners | source |
+| row | figure | limit | worst result | where | source |
 |---|---|---|---|---|---|
-| tran_gain_5k | passband.gain_5k_error_db | within 0.3 dB | see below | tt | schematic, whole circuit |
-| power | passband.power_mw | at most 1.1 mW | see below | tt | schematic, whole circuit |
+| settle_ota1 | settle.ota1_ns | at most 400 ns | 405.8 ns, missed (pending) | ff_hot, -40 C | schematic, whole circuit |
+| settle_ota2 | settle.ota2_ns | at most 400 ns | 331.5 ns | ff_hot, -40 C | schematic, whole circuit |
+| settle_ota3 | settle.ota3_ns | at most 400 ns | 249.7 ns | ff_hot, -40 C | schematic, whole circuit |
+| settle_ota4 | settle.ota4_ns | at most 400 ns | 344.4 ns | ff_hot, -40 C | schematic, whole circuit |
+| settle_ota5 | settle.ota5_ns | at most 400 ns | 183.1 ns | ss_cold, 95 C | schematic, whole circuit |
+| pm_ota1 to pm_ota5 | loop.otaN_pm_deg | at least 60 deg | 68.8 deg (ota1) | ff_hot, -40 C | schematic, stage networks |
+| settle_buffer_rise | testbuf.settle_rise_ns | at most 400 ns | 268.8 ns | ss_cold, 95 C | schematic |
+| settle_buffer_fall | testbuf.settle_fall_ns | at most 400 ns | 146.3 ns | ss_cold, 95 C | schematic |
+| pm_buffer_low, mid, high | testbuf.pm_*_deg | at least 60 deg | 77.8 deg (high) | ff_hot, 95 C | schematic |
+| pm_inbuf_low, mid, high | inbuf.pm_*_deg | at least 60 deg | 72.3 deg (high) | ff_hot, -40 C | schematic |
+| tran_gain_5k, power, tran_atten_60k | passband, stopband | | not run yet (pending) | | |
+| model, step, logic and flow rows | | | not built yet (pending) | | |
+
+The whole-circuit passband and stopband benches exist (`make passband`, `make stopband`) but
+need hours of CPU per run on this machine, so no figure of theirs is given yet. Their cost is
+described in `doc/notes/whole-circuit-simulation-cost.md`.
 
 The total capacitance of the built assignment against the search's minimum, from `design/report.txt`
 (unit 99.7 fF):
@@ -49,7 +63,8 @@ Capacitance in Cascade Realization of SC Filters, Section IV) would put those ze
 ## Use
 
 Two commands from a fresh clone. The main job runs the capacitor synthesis and the whole-circuit
-passband run at tt, and writes `doc/plots/passband_tt.png` (output against input):
+passband run at tt, and writes `doc/plots/passband_tt.png` (output against input). Note that
+this run takes hours at present:
 
     make passband
 
