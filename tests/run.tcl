@@ -47,6 +47,16 @@ if {$changed ne ""} {
 }
 record "generated files up to date" [expr {$changed eq ""}]
 
+# the open items, printed whole
+if {![file readable signoff/pending]} {
+    puts "no signoff/pending"
+    record "pending list readable" 0
+} else {
+    set handle [open signoff/pending]
+    puts "== signoff/pending\n[string trimright [read $handle]]"
+    close $handle
+}
+
 # sign-off, every configuration in signoff/
 foreach config [lsort [glob signoff/*.toml]] {
     if {[string match *.limits.toml $config]} {
