@@ -40,11 +40,11 @@ set prefilter_db [expr {-10 * log10(1 + (2 * acos(-1) * $frequency * [dict get $
 foreach figure $figures {
     switch -- $figure {
         gain_5k_error_db {
-            set reference [expr {[dict get $design realised gain_5k_db] + $prefilter_db}]
+            set reference [expr {[dict get $design figures realised gain_5k_db] + $prefilter_db}]
             measure::figure $figure [expr {$gain_db - $reference}]
         }
         atten_60k_db {
-            measure::figure $figure [expr {[dict get $design realised gain_dc_db] - $gain_db}]
+            measure::figure $figure [expr {[dict get $design figures realised gain_dc_db] - $gain_db}]
         }
         power_mw {
             set energy [measure::column $table energy]
