@@ -543,27 +543,28 @@ proc ::cascade::zero_of {result stage} {
     error "stage \"$stage\" is not in the assignment"
 }
 
-# Highest-Q pair last with the zero pair nearest it
-proc ::cascade::built_rule {poles zeros results} {
+# Cheapest assignment with the highest-Q pair last, its nearest zeros either with it
+# ("with") or in a preceding section ("preceding")
+proc ::cascade::high_q_last {poles zeros results nearest_zeros} {
     set high [highest_q $poles]
     set near [nearest_zero $poles $zeros $high]
+    set with [expr {$nearest_zeros eq "with"}]
     cheapest [lmap result $results {
         if {[lindex [dict get $result order] end] ne $high} continue
-        if {[zero_of $result $high] ne $near} continue
+        if {([zero_of $result $high] eq $near) != $with} continue
         set result
     }]
+}
+
+# Highest-Q pair last with the zero pair nearest it
+proc ::cascade::built_rule {poles zeros results} {
+    high_q_last $poles $zeros $results with
 }
 
 # Highest-Q pair last with the zeros nearest it in a preceding section
 # (Nakayama, Ma and Yamamoto, Section IV, condition 1)
 proc ::cascade::preceding_zero_rule {poles zeros results} {
-    set high [highest_q $poles]
-    set near [nearest_zero $poles $zeros $high]
-    cheapest [lmap result $results {
-        if {[lindex [dict get $result order] end] ne $high} continue
-        if {[zero_of $result $high] eq $near} continue
-        set result
-    }]
+    high_q_last $poles $zeros $results preceding
 }
 
 # Responses of a cascade with given capacitor values
