@@ -166,6 +166,29 @@ proc measure::phase_margin {freqs re im} {
     error "measure: loop gain never falls to 1"
 }
 
+# Phase margin from a wrdata loop-gain table with columns frequency, tre and tim
+proc measure::loop_margin {path} {
+    set table [read_table $path]
+    return [phase_margin [column $table frequency] [column $table tre] [column $table tim]]
+}
+
+# Value printed as "name = number" by ngspice's print into a file
+proc measure::printed {path name} {
+    if {![file readable $path]} {
+        error "measure: no print file $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp "(?:^|\n)\\s*[string map {( \\( ) \\)} $name] = (\\S+)" $text -> value]} {
+        error "measure: $path prints no $name"
+    }
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+        error "measure: $path prints '$value' for $name"
+    }
+    return $value
+}
+
 # Single-bin DFT over whole periods: amplitude and phase (degrees, cosine reference)
 proc measure::tone {times values frequency start end} {
     if {!($frequency > 0)} {

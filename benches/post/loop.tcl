@@ -5,13 +5,8 @@ set folder $::env(SIGNOFF_DIR)
 set positions {ota1 {1 2} ota2 {3 4} ota3 {5 6} ota4 {7 8} ota5 {9 10}}
 
 # every position must sit in its output range, or its margin is not the one in operation
-set handle [open [file join $folder levels.txt]]
-set levels [read $handle]
-close $handle
 for {set index 1} {$index <= 10} {incr index} {
-    if {![regexp "v\\(o$index\\) = (\\S+)" $levels -> level] || ![string is double -strict $level]} {
-        error "loop: no operating level for position $index"
-    }
+    set level [measure::printed [file join $folder levels.txt] v(o$index)]
     puts [format "position %d output %.3f V" $index $level]
     if {$level < 0.35 || $level > 0.75} {
         error "loop: position $index sits at $level V, off its operating range"
@@ -21,9 +16,7 @@ for {set index 1} {$index <= 10} {incr index} {
 dict for {ota indices} $positions {
     set margins {}
     foreach index $indices {
-        set table [measure::read_table [file join $folder loop_$index.txt]]
-        set margin [measure::phase_margin [measure::column $table frequency] \
-            [measure::column $table tre] [measure::column $table tim]]
+        set margin [measure::loop_margin [file join $folder loop_$index.txt]]
         puts [format "position %d margin %.1f deg" $index $margin]
         lappend margins $margin
     }

@@ -200,6 +200,31 @@ test table-headerless {a table without its header fails} -body {
     measure::read_table $path
 } -returnCodes error -match glob -result {*header*}
 
+test printed-value {a printed value reads back by name, not by a longer name} -body {
+    set path [write_file levels.txt "v(o1) = 5.4995e-01\nv(o10) = 6.1e-01\n"]
+    list [measure::printed $path v(o1)] [measure::printed $path v(o10)]
+} -result {5.4995e-01 6.1e-01}
+
+test printed-missing {a name that is not printed fails} -body {
+    set path [write_file levels2.txt "v(o1) = 5.4995e-01\n"]
+    measure::printed $path v(o2)
+} -returnCodes error -match glob -result {*prints no v(o2)*}
+
+test printed-garbled {a garbled value fails} -body {
+    set path [write_file levels3.txt "v(o1) = nan\n"]
+    measure::printed $path v(o1)
+} -returnCodes error -match glob -result {*prints 'nan'*}
+
+test loop-margin-table {a loop-gain table reads the same margin as its columns} -body {
+    lassign [two_pole_loop 1000.0 1e3 1e6] freqs re im
+    set text " frequency tre tim\n"
+    foreach f $freqs x $re y $im {
+        append text " $f $x $y\n"
+    }
+    set path [write_file loop.txt $text]
+    expr {abs([measure::loop_margin $path] - [measure::phase_margin $freqs $re $im]) < 1e-9}
+} -result 1
+
 test figure-nan {a figure that is not a number fails} -body {
     measure::figure pm_mid_deg nan
 } -returnCodes error -match glob -result {*pm_mid_deg*}
