@@ -1,3 +1,3 @@
-* passband bench with RELTOL ten times tighter, to compare with the sign-off's figures
+* passband bench with RELTOL ten times tighter and trtol 7, to compare with the sign-off's figures
 .include benches/passband.sp
-.option reltol=1e-4
+.option xtrtol=7 reltol=1e-4

@@ -1,4 +1,4 @@
-# Plot of the tt passband run: vin and vout over two tone periods
+# Plot of the tt passband run: vin and vout over the judged window
 set root [file normalize [file join [file dirname [info script]] ..]]
 set record [file join $root build signoff filter.sim.passband spec passband tt passband.txt]
 if {![file readable $record]} {
@@ -18,7 +18,7 @@ set xlabel "time (us)"
 set ylabel "voltage (V)"
 set key top right
 set grid
-set xrange [350:550]
+set xrange [200:400]
 plot "@RECORD@" using ($1*1e6):2 every ::1 with lines title "vin", \
      "" using ($1*1e6):3 every ::1 with lines title "vout"
 }]

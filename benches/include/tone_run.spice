@@ -4,7 +4,9 @@
 * is given, which costs four times the time points. At the default reltol a trtol of 7 stopped
 * some runs with a collapsed time step just after a phase edge, so it is 3 here. RELTOL 1e-4
 * moves neither figure by more than its tolerance (see the note on the tone-run tolerance).
-.option xtrtol=3 reltol=1e-3
+* The pivot threshold is lowered from 1e-3 to 1e-5 because, with the OTA catches in, the default
+* took seven times as long to factor the matrix, for the same time points.
+.option xtrtol=3 reltol=1e-3 pivrel=1e-5
 
 * rest charges on both plates of every unswitched capacitor
 .ic v(xdut.xfilter.pre)={vref} v(xdut.buf)={vref}

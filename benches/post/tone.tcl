@@ -1,17 +1,20 @@
 # Gain, attenuation and power of the whole-circuit tone benches
-# usage: tclsh benches/post/tone.tcl RECORD FREQUENCY FIGURE...
+# usage: tclsh benches/post/tone.tcl RECORD FREQUENCY START_CYCLE FIGURE...
 source [file join [file dirname [info script]] .. measure.tcl]
 source [file join [file dirname [info script]] .. .. design realised.tcl]
 source [file join [file dirname [info script]] .. .. design prefilter.tcl]
 
-lassign $argv record frequency
-set figures [lrange $argv 2 end]
+lassign $argv record frequency start_cycle
+if {![string is integer -strict $start_cycle] || $start_cycle < 1} {
+    error "tone: the window's first clock cycle must be a positive integer, not '$start_cycle'"
+}
+set figures [lrange $argv 3 end]
 set table [measure::read_table [file join $::env(SIGNOFF_DIR) $record]]
 set times [measure::column $table time]
 
-# window: whole tone periods from cycle 350, sampled 5 ns before each phase 2 ends
+# window: whole tone periods from the start cycle, sampled 5 ns before each phase 2 ends
 set period [expr {1.0 / $frequency}]
-set start 350.5e-6
+set start [expr {($start_cycle + 0.5) * 1e-6}]
 set periods [expr {max(1, int(floor(([lindex $times end] - $start - 1e-6) / $period)))}]
 set end [expr {$start + $periods * $period}]
 set sample_times {}
