@@ -6,7 +6,7 @@
 .include benches/include/tone_run.spice
 
 * full-range tone from t = 0, raised over its first 100 us
-* A raised-cosine onset barely excites the high-Q pole, so the window can open at cycle 200
+* A raised-cosine onset barely excites the high-Q pole, so the window can open at cycle 150
 * instead of 350.
 bvin vin_source 0 v = {vref} + 0.2 * sin(6.283185307179586 * 5k * time)
 + * (time < 100u ? 0.5 - 0.5 * cos(3.141592653589793 * time / 100u) : 1)
@@ -32,7 +32,7 @@ rsle sle_source sle 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 400.5u
+tran 20n 350.5u
 let power = -v(supply)*i(vsupply) - v(vgnd_source)*i(vvgnd) - v(vref_source)*i(vvref)
 let energy = integ(power)
 linearize

@@ -30,10 +30,12 @@ the test or run that covers the case, or says that the part which brings it is n
        vout is 4.4 mV off at cycle 200, and a stopband reading at cycle 100 is 8 dB wrong.
      - high
      - Every whole-circuit transient starts from ``.ic`` on both plates of each unswitched
-       capacitor and measures from cycle 350 on. Tones start at t = 0.
+       capacitor. Tones start at t = 0 and rise with a raised cosine over 100 us, so the
+       tone benches read from cycle 200 on.
      - ``passband`` (tt) and ``stopband`` (every corner) in CI, both starting from the rest
-       charges. The drift and pre-settle comparisons come with the step bench, which is not
-       built yet.
+       charges. The note on tone-run length compares their figures with the 350-cycle runs
+       (within 0.05 dB). The drift and pre-settle comparisons come with the step bench, which
+       is not built yet.
    * - R3
      - Settling to 0.1% is 12 to 72 uV, below ngspice's default tolerance at 0.55 V.
      - medium
@@ -131,8 +133,9 @@ into this part of the work, and none eased a limit.
      - The test logic's XSPICE devices made ngspice cut trtol to 1, so the whole-circuit runs
        took hours and stayed out of CI.
      - high
-     - Every whole-circuit deck sets ``xtrtol=7`` and the default RELTOL of 1e-3. The tighter
-       RELTOL of 1e-4 was run once for comparison.
+     - The tone benches set ``xtrtol=3``, the default RELTOL of 1e-3 and a pivot threshold
+       of 1e-5 (trtol 7 stopped two runs at a phase edge). RELTOL 1e-4 with trtol 7 was run
+       once for comparison. The other whole-circuit decks set ``xtrtol=7``.
      - ``passband`` at tt and ``stopband`` at every corner in CI (tran_gain_5k, power,
        tran_atten_60k). The tolerance comparison is in the note on tone-run tolerance.
    * - V1

@@ -18,7 +18,7 @@ set xlabel "time (us)"
 set ylabel "voltage (V)"
 set key top right
 set grid
-set xrange [200:400]
+set xrange [150:350]
 plot "@RECORD@" using ($1*1e6):2 every ::1 with lines title "vin", \
      "" using ($1*1e6):3 every ::1 with lines title "vout"
 }]

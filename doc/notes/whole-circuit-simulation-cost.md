@@ -16,4 +16,4 @@ sources in place of the generator, the rest of the circuit still takes about 675
 microsecond. Raising chgtol looked like a cure, but those runs had stopped early with "timestep
 too small", so the counts were wrong.
 
-The passband and stopband benches first ran outside CI (`make passband`, `make stopband`). Most of the remaining cost was the simulator's own: the test logic's XSPICE devices made ngspice cut trtol to 1. With `.option xtrtol=3` and the default RELTOL (see the note on the tone-run tolerance) a run takes 20 to 40 minutes of one core, so both benches now run in CI, the passband at tt and the stopband at every corner.
+The passband and stopband benches first ran outside CI (`make passband`, `make stopband`). Most of the remaining cost was the simulator's own: the test logic's XSPICE devices made ngspice cut trtol to 1. With `.option xtrtol=3` and the default RELTOL (see the note on the tone-run tolerance) a run took 20 to 45 minutes of one core, so both benches now run in CI, the passband at tt and the stopband at every corner. A raised tone onset, which lets the window open at cycle 200, and a lower pivot threshold shorten them further (see the note on tone-run length).
