@@ -28,3 +28,17 @@ The stop depends on the truncation-error control and not on Newton's iteration l
 | stopband | ff_hot | atten_60k_db | 56.611 dB | 56.730 dB | 0.12 dB | 19 min | 27 min |
 
 Every figure agrees within 0.02 dB at 5 kHz and 0.5 dB at 60 kHz, so CI runs the faster tolerance. With trtol 7 and RELTOL 1e-3 the runs that finished read 56.917 dB at tt and 56.906 dB at ff_hot. The windows are the full 350-cycle records, nothing is shortened.
+
+## With the raised onset and the shorter windows
+
+The comparison was run again on the present benches (raised onset, pivot threshold 1e-5, passband window from cycle 150 and stopband window of six periods from cycle 200), with the catch in every OTA, on the schematic. `make tone-reltol` now sets trtol 7 with RELTOL 1e-4 in its own decks, since the shared tail of the tone benches sets trtol 3. The passband run at RELTOL 1e-4 was 400.5 us long, and its figure is read from cycle 150 as CI reads it. Eight runs shared the machine's eight cores.
+
+| bench | corner | figure | reltol 1e-3, trtol 3 | reltol 1e-4, trtol 7 | difference | run time, 1e-3 | run time, 1e-4 |
+|---|---|---|---|---|---|---|---|
+| passband | tt | gain_5k_error_db | -0.0077 dB | -0.0088 dB | 0.0012 dB | 27 min (400.5 us) | 48 min (400.5 us) |
+| passband | tt | power_mw | 0.8426 mW | 0.8427 mW | 0.00002 mW | | |
+| stopband | tt | atten_60k_db | 56.769 dB | 56.846 dB | 0.08 dB | 22 min | 37 min |
+| stopband | ss_cold | atten_60k_db | 57.206 dB | 57.080 dB | 0.13 dB | 19 min | 35 min |
+| stopband | ff_hot | atten_60k_db | 56.695 dB | 56.646 dB | 0.05 dB | 22 min | 35 min |
+
+Every figure still agrees within 0.02 dB at 5 kHz and 0.5 dB at 60 kHz, so CI keeps the faster tolerance.
