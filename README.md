@@ -25,12 +25,14 @@ The output is inverted about vref, because each of the three stages inverts
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), from `signoff run
-signoff/filter.toml` as `.ci/run` makes it on a clean clone, at tt, ss_cold and ff_hot, each at
--40 and 95 C where the row asks for both. The table gives the worst value over those runs. The
-whole CI run took 55 minutes on the 8 cores of our machine, most of it the passband run and the
-stopband run at tt, which take about 40 minutes each on one core. Its verdict is SIGNOFF OPEN,
-because the model, logic and flow rows are not built yet. Rows that are not met or not built
-yet stand in `signoff/pending` with their reasons.
+signoff/filter.toml` as `.ci/run` makes it on a clean clone (commit ad51dad), at tt, ss_cold and
+ff_hot, each at -40 and 95 C where the row asks for both. The table gives the worst value over
+those runs. The whole CI run took 30 minutes on the 8 cores of our machine. Its longest runs are
+the passband run at tt (24 minutes of one core) and the stopband run at tt (21 minutes). The tone
+benches raise their tone over the first 100 us, so their windows open at cycle 150 (passband) and
+200 (stopband) instead of 350 (see the note on tone-run length). The run's verdict is SIGNOFF OPEN,
+because the model, logic and flow rows are not built yet. Rows that are not met or not built yet
+stand in `signoff/pending` with their reasons.
 
 | row | limit | worst | margin | where | bench |
 |---|---|---|---|---|---|
@@ -94,7 +96,7 @@ Capacitance in Cascade Realization of SC Filters, Section IV) would put those ze
 
 Two commands from a fresh clone. The main job runs the capacitor synthesis and the whole-circuit
 passband run at tt, and writes `doc/plots/passband_tt.png` (output against input). The run
-takes about 30 minutes of one core (gnuplot draws the plot):
+takes about 24 minutes of one core (gnuplot draws the plot):
 
     make passband
 
