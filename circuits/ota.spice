@@ -1,6 +1,28 @@
 * Folded-cascode OTA, NMOS input pair at vgnd, single-ended output
 
 .subckt ota inp inn out ib vdd vss
+xcore inp inn out ib vdd vss fold1 fold2 d1 d2 tail mir m1 m2 ncc sense sense1 sense2 catch1 catch2 ota_core
+
+* wire estimates
+cwf1 fold1 vss 4f
+cwf2 fold2 vss 4f
+cwd1 d1 vss 3f
+cwd2 d2 vss 3f
+cwt tail vss 4f
+cwm mir vss 3f
+cwm1 m1 vss 2f
+cwm2 m2 vss 2f
+cwo out vss 5f
+cwc ncc vss 5f
+cws sense vss 2f
+cws1 sense1 vss 2f
+cws2 sense2 vss 2f
+cwq1 catch1 vss 2f
+cwq2 catch2 vss 2f
+.ends
+
+* devices as drawn, inner nets brought out for the wire estimates
+.subckt ota_core inp inn out ib vdd vss fold1 fold2 d1 d2 tail mir m1 m2 ncc sense sense1 sense2 catch1 catch2
 
 * bias input, 2 uA from the bias cell
 xmpb ib ib vdd vdd sg13_lv_pmos w=10u l=0.8u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ PMOS unit, 8 um2 so that 14 of them stay inside 120 um2
@@ -90,23 +112,8 @@ xcbp vdd ib cap_cmim w=18u l=18u
 * Its series resistor puts a zero near 29 MHz, at the fastest crossover, while the loop gain
 * above it stays below 0.9.
 xrz out ncc vss rppd w=2u l=9u $ 4.5 squares, 1.2 kOhm at tt and 1.07 to 1.33 kOhm over the corners
-xcc ncc vss cap_cmim w=55u l=55u $ 4.5 pF
-
-* wire estimates
-cwf1 fold1 vss 4f
-cwf2 fold2 vss 4f
-cwd1 d1 vss 3f
-cwd2 d2 vss 3f
-cwt tail vss 4f
-cwm mir vss 3f
-cwm1 m1 vss 2f
-cwm2 m2 vss 2f
-cwo out vss 5f
-cwc ncc vss 5f
-cws sense vss 2f
-cws1 sense1 vss 2f
-cws2 sense2 vss 2f
-cwq1 catch1 vss 2f
-cwq2 catch2 vss 2f
-
+xcc1 ncc vss cap_cmim w=27.5u l=27.5u $ 4.5 pF in four, the generator's largest plate is 30 um
+xcc2 ncc vss cap_cmim w=27.5u l=27.5u
+xcc3 ncc vss cap_cmim w=27.5u l=27.5u
+xcc4 ncc vss cap_cmim w=27.5u l=27.5u
 .ends
