@@ -112,8 +112,5 @@ xcbp vdd ib cap_cmim w=18u l=18u
 * Its series resistor puts a zero near 29 MHz, at the fastest crossover, while the loop gain
 * above it stays below 0.9.
 xrz out ncc vss rppd w=2u l=9u $ 4.5 squares, 1.2 kOhm at tt and 1.07 to 1.33 kOhm over the corners
-xcc1 ncc vss cap_cmim w=27.5u l=27.5u $ 4.5 pF in four, the generator's largest plate is 30 um
-xcc2 ncc vss cap_cmim w=27.5u l=27.5u
-xcc3 ncc vss cap_cmim w=27.5u l=27.5u
-xcc4 ncc vss cap_cmim w=27.5u l=27.5u
+xcc ncc vss cap_cmim w=55u l=55u $ 4.5 pF, drawn as four 27.5 um plates because the generator stops at 30 um
 .ends
