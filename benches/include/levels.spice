@@ -1,7 +1,6 @@
 * levels above the leaf cells, shared by the whole-circuit benches
 .include circuits/capacitors.spice
 .include circuits/biquad_lq.spice
-.include circuits/biquad_hq.spice
 .include circuits/firstorder.spice
 .include circuits/filter.spice
 .include circuits/mux.spice
