@@ -218,6 +218,23 @@ if {[llength $errors] > 0} {
     }
     exit 1
 }
-dict for {name value} $figures {
-    measure::figure $name $value
+
+# every OTA's figure, or with arguments FIGURE OTA... the worst of those OTAs alone
+if {[llength $argv] == 0} {
+    dict for {name value} $figures {
+        measure::figure $name $value
+    }
+} else {
+    set chosen [lrange $argv 1 end]
+    if {[llength $chosen] == 0} {
+        error "settle: $argv names a figure but no OTA"
+    }
+    set worst {}
+    foreach ota $chosen {
+        if {![dict exists $figures ${ota}_ns]} {
+            error "settle: no figure for $ota"
+        }
+        lappend worst [dict get $figures ${ota}_ns]
+    }
+    measure::figure [lindex $argv 0] [measure::worst $worst]
 }

@@ -13,3 +13,7 @@ Each AC run now keeps its own operating point (`keepopinfo`), and the post scrip
 ## With the catch
 
 The catch on the OTA's folding branches (see its note) added a comparator and its mirrors to every position, and the operating point failed again at ss_cold and -40 C: gmin and source stepping failed, and the transient fallback left every output at 0.90 to 1.07 V. A `.nodeset` of every output at vref and every summing node and OTA input at vgnd led Newton to the point at all six corners and temperatures, but not at the ss_bcs crossing at -40 C. Hints for each OTA's folding nodes (vdd less 0.13 V) and the catch's comparator nodes (vdd less 0.08 V), their rest values, now lead it there too, with no stepping at all. The margins with the catch, from `signoff sim signoff/filter.toml loop --corner C --at temp=T` on the schematic, are 65.9 degrees at worst (ota1, ff_hot, -40 C).
+
+## Compensation capacitor in four plates
+
+The kit's Magic generator draws a cap_cmim of at most 30 um a side, so the drawn OTA carries its 4.5 pF as four 27.5 um plates. The same four plates in the schematic (one 55 um plate before) put the loop testbench's operating point back on the wrong side: at tt and -40 C the first AC run found ota1 at 0.888 V and the level check stopped the bench. Nothing else had changed. The schematic keeps its one 55 um plate, with which the same run passed (`signoff sim signoff/filter.toml loop --corner tt --at temp=-40`), and LVS compares the drawn plates with it after merging them, by total area (3025 um2 either way). The drawn plates have 220 um more perimeter, 8.8 fF at the kit's 40 aF/um, which is 0.2% of the capacitor.
