@@ -124,9 +124,9 @@ proc caps::place_units {spec} {
 # dummies
 #
 # Every dummy plate joins the ring on Metal5, and its top plate drops to
-# its own Metal5 through a TopVia1 beside the plate. The top row of the ring
-# ties into the column gaps, because the bottom-plate tracks leave the cell
-# under the bottom row and the TopMetal1 bus runs below the top row.
+# its own Metal5 through a TopVia1 beside the plate, mostly to the south.
+# The top row of the ring ties into the column gaps instead, because the
+# summing-node bus takes the row gap below it.
 
 proc caps::tie {side x0 y0 x1 y1} {
     set cx [expr {($x0 + $x1) / 2.0}]
@@ -234,6 +234,17 @@ proc caps::gap_track {gap lo hi} {
     rect m6 [expr {$cx - $tm1 / 2.0}] $lo [expr {$cx + $tm1 / 2.0}] $hi
 }
 
+# A Metal4 strip on vss runs under every top-plate track from the bottom ring
+# row up, so that clock lines drawn under the array on lower metals do not
+# couple into the summing nodes. It takes vss from the ring's Metal5 bridge.
+
+proc caps::shield {gap lo hi} {
+    variable tm1
+    set cx [gap_centre $gap]
+    rect m4 [expr {$cx - $tm1 / 2.0 - 0.3}] $lo [expr {$cx + $tm1 / 2.0 + 0.3}] $hi
+    rect via4 [expr {$cx - 0.305}] [expr {$lo + 0.2}] [expr {$cx + 0.305}] [expr {$lo + 0.4}]
+}
+
 # The summing-node bus runs in the row gap under the top ring row.
 
 proc caps::bus_level {spec} {
@@ -254,7 +265,6 @@ proc caps::bus_level {spec} {
 # Returns the y span of the plates that every track serves.
 
 proc caps::vias {spec slots} {
-    variable track
     set spans [dict create]
     set rows [dict get $spec rows]
     set columns [dict get $spec columns]
@@ -322,6 +332,8 @@ proc caps::new_cell {name} {
 # first integrator: c10, c11, c13
 
 proc caps::draw_first {} {
+    variable base
+    variable tm1
     new_cell caps_hq_first
     set caps {
         c10  {8.1 suma mid}
@@ -345,7 +357,12 @@ proc caps::draw_first {} {
     gap_track 1 0 $bus_hi
     gap_track 2 [lindex [dict get $spans 2] 0] $bus_hi
     gap_track 3 0 [lindex [dict get $spans 3] 1]
-    variable tm1
+    set mid_lo 5.0
+    set mid_hi 6.0
+    shield 0 $base [lindex [dict get $spans 0] 1]
+    shield 1 [expr {$mid_hi + 0.6}] $bus_hi
+    shield 2 [expr {$mid_hi + 0.6}] $bus_hi
+    shield 3 $base [lindex [dict get $spans 3] 1]
     rect m6 [expr {[gap_centre 1] - $tm1 / 2.0}] $bus_lo [expr {[gap_centre 2] + $tm1 / 2.0}] $bus_hi
     gap_pin c11t 0
     gap_pin suma 1
@@ -354,14 +371,12 @@ proc caps::draw_first {} {
     # bottom plates, mid joined under the bottom ring row
     set slots {1 {c11b 0 mid 2} 2 {mid 2} 3 {mid 3 c13b 5}}
     set spans [vias $spec $slots]
-    set bus_lo 5.0
-    set bus_hi 6.0
     track 1 0 0 [lindex [dict get $spans 1,c11b] 1]
-    track 1 2 $bus_lo [lindex [dict get $spans 1,mid] 1]
+    track 1 2 $mid_lo [lindex [dict get $spans 1,mid] 1]
     track 2 2 0 [lindex [dict get $spans 2,mid] 1]
-    track 3 3 $bus_lo [lindex [dict get $spans 3,mid] 1]
+    track 3 3 $mid_lo [lindex [dict get $spans 3,mid] 1]
     track 3 5 0 [lindex [dict get $spans 3,c13b] 1]
-    rect m4 [expr {[track_x 1 2] - 0.4}] $bus_lo [expr {[track_x 3 3] + 0.4}] $bus_hi
+    rect m4 [expr {[track_x 1 2] - 0.4}] $mid_lo [expr {[track_x 3 3] + 0.4}] $mid_hi
     track_pin c11b 1 0
     track_pin mid 2 2
     track_pin c13b 3 5
@@ -407,6 +422,11 @@ proc caps::draw_second {} {
     gap_track 4 0 [lindex [dict get $spans 4] 1]
     gap_track 5 [lindex [dict get $spans 5] 0] $bus_hi
     gap_track 6 [lindex [dict get $spans 6] 0] $bus_hi
+    foreach gap {1 2 5 6} {
+        shield $gap $base $bus_hi
+    }
+    shield 3 $base [lindex [dict get $spans 3] 1]
+    shield 4 $base [lindex [dict get $spans 4] 1]
     rect m6 [expr {[gap_centre 1] - $tm1 / 2.0}] $bus_lo [expr {[gap_centre 6] + $tm1 / 2.0}] $bus_hi
     gap_pin sumb 2
     gap_pin c22t 3
