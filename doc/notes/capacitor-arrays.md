@@ -41,7 +41,7 @@ The centroid errors below are area weighted over every plate of a capacitor, mea
 | caps_hq_second | c22 | 3 + remainder | 248.02 um2 | +0.001 um | +0.370 um | 0.370 um |
 | caps_hq_second | c23 | 7 + remainder | 497.28 um2 | +0.705 um | -0.352 um | 0.788 um |
 
-The 1 nm in c22 comes from centring its 8.355 um remainder plate in a 9.3 um slot on the 5 nm grid.
+The 0.001 um of c22 in x comes from centring its 8.355 um remainder plate in a 9.3 um slot on the 5 nm grid.
 
 ## Wiring
 
@@ -61,7 +61,7 @@ Bottom plates are joined on Metal4 tracks (0.8 um wide) under the columns, one t
 - caps_hq_first: the three mid tracks meet in a Metal4 bus under the bottom ring row, between c11b on the left and c13b on the right, which run straight down.
 - caps_hq_second: out and in are spread over six columns, and c21b and c22b run straight down from the middle, so they cannot all be joined on one layer. Both nets rise above the top ring row instead. in meets a Metal5 bus 0.8 um above the ring and out a Metal4 bus above that, so the out tracks pass under the in bus. out comes down under the left ring column and in under the right one, both shielded by the ring's Metal5.
 
-The dummies are joined into one Metal5 ring by bridges across the gaps, and each inner dummy is bridged to the ring on its nearest side. Every dummy's top plate drops to its own Metal5 through one TopVia1 just outside the plate, to the south for most dummies and into the column gap for the top ring row, where the gaps below are taken by the bus.
+The dummies are joined into one Metal5 ring by bridges across the gaps, and each inner dummy is bridged to the ring on its nearest side. Every dummy's top plate drops to its own Metal5 through one TopVia1 just outside the plate, to the south for most dummies and into the column gap for the top ring row, because the row gap below that row holds the bus.
 
 ## Cells and pins
 
