@@ -7,9 +7,9 @@ OWN := benches/own.toml
 
 include mk/rtl.mk
 
-.PHONY: all design networks test passband stopband ota-gain ota-step clockgen test-path prefilter testbuf-wake powerup settle-reltol tone-reltol crossings clean
+.PHONY: all design networks layout test passband stopband ota-gain ota-step clockgen test-path prefilter testbuf-wake powerup settle-reltol tone-reltol crossings clean
 
-all: design networks rtl
+all: design networks rtl layout
 
 # capacitor synthesis, writes circuits/capacitors.spice, design/realised.tcl and design/report.txt
 design:
@@ -18,6 +18,14 @@ design:
 # loop-bench networks cut from the stage netlists
 networks:
 	$(TCLSH) benches/loop_networks.tcl
+
+# high-Q biquad drawn from the kit's generators into build/layout
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && ROOT=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/biquad_hq.tcl < /dev/null > magic.log 2>&1
+	grep -q '^layout: done' build/layout/magic.log || { tail -30 build/layout/magic.log; exit 1; }
+	test -s build/layout/biquad_hq.gds
 
 # unit tests, generated-file check, then every sign-off configuration
 test: all
