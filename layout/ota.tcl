@@ -433,13 +433,13 @@ proc ota::finish {rows_top nmos_top pmos_bot ytr rbot} {
             rect via2 $vx [expr {$yc - 0.5}] [expr {$vx + 0.3}] [expr {$yc + 0.5}]
         }
     }
-    track rail/vss vss [expr {$rail / 2.0}] 0
-    track rail/vdd vdd [expr {$ytop + $rail / 2.0}] 0
+    track rail/vss vss [expr {$rail / 2.0}] 0.15
+    track rail/vdd vdd [expr {$ytop + $rail / 2.0}] 0.15
 
     # spines: power and ports on fixed lines, the rest placed near their tracks
-    spine inn 1.0 [list $height]
+    spine inn 1.0 [list [expr {$height - 0.15}]]
     spine vss 2.0
-    spine out 3.0 [list $height]
+    spine out 3.0 [list [expr {$height - 0.15}]]
     spine vdd [expr {$xt - 0.3}]
     set fixed [dict keys $ota::spines]
     set used {}
@@ -505,6 +505,7 @@ proc ota::finish {rows_top nmos_top pmos_bot ytr rbot} {
         rect $layer $x1 $y1 $x2 $y2
         label $net FreeSans 0.2um 0 0 0 c $layer
         port make
+        puts "pin $net $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2]"
     }
 
     # inner nets of the schematic's subcircuit, labelled on one of their tracks
