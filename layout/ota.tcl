@@ -4,7 +4,6 @@ namespace eval ota {
     variable tracks
     variable spines
     variable straps
-    variable top_y
     variable pitch 0.6
     variable right 0
 }
@@ -276,7 +275,7 @@ proc draw_ota_core {} {
     set x [ota::chain xrc [expr {$x + 1.5}] $rbot 0.5 [concat [ota::repeat 7 14.43] 14.39] nci tail [lindex $ytr 4] [lindex $ytr 5]]
     set rtop [expr {$rbot + 14.43 + 0.86}]
     set xrz_x [expr {$x + 2.0}]
-    set x [ota::chain xrz $xrz_x $rbot 2 {9} out ncc [lindex $ytr 6] [expr {$rbot + 9.86 + 0.6}]]
+    ota::chain xrz $xrz_x $rbot 2 {9} out ncc [lindex $ytr 6] [expr {$rbot + 9.86 + 0.6}]
     set y [expr {$rtop + 0.8}]
 
     # NMOS cascodes and mirror
@@ -377,7 +376,6 @@ proc ota::finish {rows_top nmos_top pmos_bot ytr rbot} {
         lappend straps [list $top $yt [expr {$xv + 0.6}]]
         set y [expr {$y - 1.6}]
     }
-    set c1_bot $y
 
     # compensation capacitor, four plates on one Metal5 sheet tied to the vss rail
     set c2x [expr {$c1x + $c1w + 3.0}]
@@ -407,8 +405,6 @@ proc ota::finish {rows_top nmos_top pmos_bot ytr rbot} {
     rect via3 [expr {$xn - 0.15}] [expr {$yn - 0.15}] [expr {$xn + 0.15}] [expr {$yn + 0.15}]
     rect m4 [expr {$xn - 0.6}] [expr {$yn - 0.6}] [expr {$xn + 0.6}] [expr {$yn + 0.6}]
     rect via4 [expr {$xn - 0.15}] [expr {$yn - 0.15}] [expr {$xn + 0.15}] [expr {$yn + 0.15}]
-    rect m5 [expr {$xn - 0.6}] [expr {$yn - 0.6}] [expr {$xn + 0.6}] [expr {$yn + 0.6}]
-    set yv [expr {[lindex $ys 0] + $s / 2.0}]
     rect m5 [expr {$xn - 0.6}] [expr {$yn - 0.6}] [expr {$xn + 0.6}] [expr {$yn + 0.6}]
     rect via5 [expr {$xn - 0.6}] [expr {$yn - 0.6}] [expr {$xn + 0.6}] [expr {$yn + 0.6}]
     rect m6 [expr {$xn - 1.0}] [expr {$yn - 1.0}] [expr {$cx + 1.0}] [expr {$yn + 1.0}]
