@@ -20,12 +20,13 @@ networks:
 	$(TCLSH) benches/loop_networks.tcl
 
 # high-Q biquad drawn from the kit's generators into build/layout
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && ROOT=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/biquad_hq.tcl < /dev/null > magic.log 2>&1
 	grep -q '^layout: done' build/layout/magic.log || { tail -30 build/layout/magic.log; exit 1; }
-	test -s build/layout/biquad_hq.gds
+	$(PYTHON) layout/extblock.py build/layout/biquad_hq.gds
 
 # unit tests, generated-file check, then every sign-off configuration
 test: all

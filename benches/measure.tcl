@@ -696,3 +696,26 @@ proc measure::entry_index {values final band} {
     }
     return $entry
 }
+
+# Where a cell's netlist in a run came from: "extracted" when the sign-off wrote it from the
+# layout, "schematic" otherwise
+proc measure::netlist_origin {directory cell} {
+    set path [file join $directory cells.spice]
+    if {![file readable $path]} {
+        error "measure: no netlist $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set previous {}
+    foreach line $lines {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            if {[string match "\\* $cell, extracted by *" $previous]} {
+                return extracted
+            }
+            return schematic
+        }
+        set previous $line
+    }
+    error "measure: $path defines no $cell"
+}

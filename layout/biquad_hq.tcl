@@ -40,7 +40,7 @@ set gap 6.0
 set ota_a_x $margin
 set ota_b_x [expr {$ota_a_x + $ota_width + $gap}]
 set first_x0 $margin
-set second_x0 [expr {$first_x0 + $first_width + $gap}]
+set second_x0 $ota_b_x
 set right [expr {max($ota_b_x + $ota_width, $second_x0 + $second_width)}]
 set row_y [expr {$ota_height + 4.0}]
 
@@ -155,10 +155,18 @@ set dx_b [expr {$ota_b_x - $ota_x}]
 set dy_ota [expr {0.0 - $ota_y}]
 drop suma [placed_pin $ota_pins inn $dx_a $dy_ota]
 drop mid [placed_pin $ota_pins out $dx_a $dy_ota]
-drop vgnd [placed_pin $ota_pins inp $dx_a $dy_ota]
 drop sumb [placed_pin $ota_pins inn $dx_b $dy_ota]
 drop out [placed_pin $ota_pins out $dx_b $dy_ota]
-drop vgnd [placed_pin $ota_pins inp $dx_b $dy_ota]
+
+# the OTAs' vgnd inputs leave on the left edge, so each goes out on Metal3 to the gap beside
+# its cell and rises there
+foreach dx [list $dx_a $dx_b] {
+    lassign [placed_pin $ota_pins inp $dx $dy_ota] layer x1 y1 x2 y2
+    set column [expr {$x1 - 1.6}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    rect metal3 [expr {$column - 0.3}] [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    drop vgnd [list metal3 [expr {$column - 0.3}] [expr {$y - 0.2}] [expr {$column + 0.3}] [expr {$y + 0.2}]]
+}
 
 # capacitor pins to the tracks
 set dx_first [expr {$first_x0 - $first_x}]

@@ -19,6 +19,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VREF} {
 set vref $::env(SIGNOFF_VREF)
 set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
 set table [measure::read_table [file join $::env(SIGNOFF_DIR) settle.txt]]
+puts "biquad_hq netlist: [measure::netlist_origin $::env(SIGNOFF_DIR) biquad_hq]"
 set model [phasesteps::load]
 set caps [dict get $model caps]
 

@@ -10,6 +10,7 @@ if {![string is integer -strict $start_cycle] || $start_cycle < 1} {
 }
 set figures [lrange $argv 3 end]
 set table [measure::read_table [file join $::env(SIGNOFF_DIR) $record]]
+puts "biquad_hq netlist: [measure::netlist_origin $::env(SIGNOFF_DIR) biquad_hq]"
 set times [measure::column $table time]
 
 # window: whole tone periods from the start cycle, sampled 5 ns before each phase 2 ends

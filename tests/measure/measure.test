@@ -771,4 +771,39 @@ test entry-index-never {a record whose last value is outside the band fails} -bo
     measure::entry_index {0.55 0.56} 0.55 1e-3
 } -returnCodes error -match glob -result {*outside the band*}
 
+
+test netlist-origin-extracted {a cell written from its layout reads as extracted} -body {
+    set directory [file join [temporaryDirectory] origin_extracted]
+    file mkdir $directory
+    set handle [open [file join $directory cells.spice] w]
+    puts $handle "* ota, schematic\n.subckt ota a b\n.ends\n* biquad_hq, extracted by Magic\n.subckt biquad_hq in out\n.ends"
+    close $handle
+    list [measure::netlist_origin $directory biquad_hq] [measure::netlist_origin $directory ota]
+} -cleanup {
+    file delete -force $directory
+} -result {extracted schematic}
+
+test netlist-origin-schematic {a cell with no extraction header reads as schematic} -body {
+    set directory [file join [temporaryDirectory] origin_schematic]
+    file mkdir $directory
+    set handle [open [file join $directory cells.spice] w]
+    puts $handle "* high-Q biquad\n.subckt biquad_hq in out\n.ends"
+    close $handle
+    measure::netlist_origin $directory biquad_hq
+} -cleanup {
+    file delete -force $directory
+} -result schematic
+
+test netlist-origin-missing {a missing netlist or cell fails} -body {
+    set directory [file join [temporaryDirectory] origin_missing]
+    file mkdir $directory
+    set first [catch {measure::netlist_origin $directory biquad_hq}]
+    set handle [open [file join $directory cells.spice] w]
+    puts $handle ".subckt ota a b\n.ends"
+    close $handle
+    list $first [catch {measure::netlist_origin $directory biquad_hq}]
+} -cleanup {
+    file delete -force $directory
+} -result {1 1}
+
 cleanupTests
