@@ -138,6 +138,7 @@ proc drop {net pin} {
         }
     }
     lappend verticals [list $net $x $low $high]
+    switches::touch $net $x
     rect metal4 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
     rect via3 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
     if {$level < 4} {
@@ -217,7 +218,9 @@ foreach net {vss vdd} {
 foreach net {in out mid vgnd vref} {
     set y [track $net]
     pin $net metal3 $row_left [expr {$y - 0.2}] [expr {$row_left + 1.0}] [expr {$y + 0.2}]
+    switches::touch $net $row_left
 }
+switches::draw_tracks $row_left $right
 foreach net {p1 p2 p1d p2d p1b p2b p1db p2db} {
     set y [dict get $switches::clock_y $net]
     pin $net metal3 $row_left [expr {$y - 0.2}] [expr {$row_left + 1.0}] [expr {$y + 0.2}]

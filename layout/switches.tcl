@@ -4,6 +4,7 @@
 # signal tracks, the PMOS devices, the PMOS clock bus, and the vdd rail with its well ties.
 # Source and drain of each NMOS run up on Metal2 into the PMOS above it, so both devices of a
 # gate share their two Metal2 stripes, and each stripe drops a Via2 on the track of its net.
+# The signal tracks are painted last by draw_tracks, once every connection to them is known.
 
 namespace eval switches {
     variable pitch 3.0
@@ -15,7 +16,45 @@ namespace eval switches {
     # track centres by net, filled by draw_row
     variable track_y {}
     variable clock_y {}
+    variable extent {}
     variable top 0.0
+}
+
+# widen a track's span to reach x
+proc switches::touch {net x} {
+    variable extent
+    if {[dict exists $extent $net]} {
+        lassign [dict get $extent $net] low high
+        dict set extent $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set extent $net [list $x $x]
+    }
+}
+
+# signal tracks, each only as long as its connections need; the vss shields run the whole row
+proc switches::draw_tracks {x0 x1} {
+    variable track_y
+    variable extent
+    variable track_width
+    set half [expr {$track_width / 2.0}]
+    dict for {net ys} $track_y {
+        if {$net in {vss_rail vdd_rail}} {
+            continue
+        }
+        if {$net eq "vss"} {
+            set low $x0
+            set high $x1
+        } elseif {[dict exists $extent $net]} {
+            lassign [dict get $extent $net] low high
+            set low [expr {max($x0, $low - 0.6)}]
+            set high [expr {min($x1, $high + 0.6)}]
+        } else {
+            error "layout: track $net has no connection"
+        }
+        foreach y $ys {
+            rect metal3 $low [expr {$y - $half}] $high [expr {$y + $half}]
+        }
+    }
 }
 
 # stripes of a single-finger device, relative to its cell's lower-left corner
@@ -70,7 +109,6 @@ proc switches::draw_row {switches tracks x0 x1 y0} {
     # signal tracks
     set y [expr {$nmos_top + 0.8}]
     foreach net $tracks {
-        rect metal3 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
         if {![dict exists $track_y $net]} {
             dict set track_y $net {}
         }
@@ -129,6 +167,7 @@ proc switches::draw_row {switches tracks x0 x1 y0} {
             foreach ty [dict get $track_y $net] {
                 rect via2 [expr {$sx - 0.1}] [expr {$ty - 0.1}] [expr {$sx + 0.1}] [expr {$ty + 0.1}]
             }
+            touch $net $sx
         }
 
         # NMOS gate down to its clock line
