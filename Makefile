@@ -7,7 +7,7 @@ OWN := benches/own.toml
 
 include mk/rtl.mk
 
-.PHONY: all design networks test passband stopband ota-gain ota-step clockgen test-path prefilter testbuf-wake powerup settle-reltol tone-reltol crossings clean
+.PHONY: all design networks test passband stopband ota-gain ota-step clockgen test-path prefilter testbuf-wake powerup settle-reltol tone-reltol crossings own-rules clean
 
 all: design networks rtl
 
@@ -78,6 +78,10 @@ crossings: all
 	echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 4 -I BENCH sh -c \
 	    'for corner in $(CROSSING_CORNERS); do $(SIGNOFF) sim benches/crossings.toml BENCH --corner $$corner --at temp=-40,95 \
 	    > build/crossings/BENCH.$$corner.txt 2>&1; echo "BENCH $$corner exit $$?"; done'
+
+# own checks of LU.b and the wide-metal spacing rules on the drawn high-Q biquad
+own-rules:
+	$(TCLSH) layout/rules/own_rules.tcl -reports build/layout/own_rules build/layout/biquad_hq.gds biquad_hq
 
 clean:
 	rm -rf build
