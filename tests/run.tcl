@@ -47,6 +47,11 @@ if {$changed ne ""} {
 }
 record "generated files up to date" [expr {$changed eq ""}]
 
+# own rule checks (LU.b and the wide-metal spacing) on the drawn high-Q biquad
+puts "== make own-rules"
+set status [catch {exec make own-rules >@stdout 2>@1}]
+record "own rule checks on the drawn biquad" [expr {$status == 0}]
+
 # the open items, printed whole
 if {![file readable signoff/pending]} {
     puts "no signoff/pending"
