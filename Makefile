@@ -27,6 +27,8 @@ layout:
 	cd build/layout && ROOT=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/biquad_hq.tcl < /dev/null > magic.log 2>&1
 	grep -q '^layout: done' build/layout/magic.log || { tail -30 build/layout/magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py build/layout/biquad_hq.gds
+	$(SIGNOFF) extract signoff/biquad_hq.toml biquad_hq -D simulated= --out build/signoff/extract
+	$(TCLSH) layout/reduce_netlist.tcl build/extracted/biquad_hq.spice build/extracted/biquad_hq_simulated.spice
 
 # unit tests, generated-file check, then every sign-off configuration
 test: all

@@ -697,8 +697,8 @@ proc measure::entry_index {values final band} {
     return $entry
 }
 
-# Where a cell's netlist in a run came from: "extracted" when the sign-off wrote it from the
-# layout, "schematic" otherwise
+# Where a cell's netlist in a run came from: "extracted" when a comment just above its .subckt
+# says that it was extracted, "schematic" otherwise
 proc measure::netlist_origin {directory cell} {
     set path [file join $directory cells.spice]
     if {![file readable $path]} {
@@ -707,15 +707,21 @@ proc measure::netlist_origin {directory cell} {
     set handle [open $path]
     set lines [split [read $handle] \n]
     close $handle
-    set previous {}
+    set comments {}
     foreach line $lines {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
-            if {[string match "\\* $cell, extracted by *" $previous]} {
-                return extracted
+            foreach comment $comments {
+                if {[string match "\\* $cell, extracted by *" $comment]} {
+                    return extracted
+                }
             }
             return schematic
         }
-        set previous $line
+        if {[string match {[*]*} $line]} {
+            lappend comments $line
+        } else {
+            set comments {}
+        }
     }
     error "measure: $path defines no $cell"
 }

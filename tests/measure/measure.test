@@ -776,7 +776,7 @@ test netlist-origin-extracted {a cell written from its layout reads as extracted
     set directory [file join [temporaryDirectory] origin_extracted]
     file mkdir $directory
     set handle [open [file join $directory cells.spice] w]
-    puts $handle "* ota, schematic\n.subckt ota a b\n.ends\n* biquad_hq, extracted by Magic\n.subckt biquad_hq in out\n.ends"
+    puts $handle "* ota\n.subckt ota a b\n.ends\n* biquad_hq, extracted by the project\n* biquad_hq\n.subckt biquad_hq in out\n.ends"
     close $handle
     list [measure::netlist_origin $directory biquad_hq] [measure::netlist_origin $directory ota]
 } -cleanup {
@@ -787,7 +787,7 @@ test netlist-origin-schematic {a cell with no extraction header reads as schemat
     set directory [file join [temporaryDirectory] origin_schematic]
     file mkdir $directory
     set handle [open [file join $directory cells.spice] w]
-    puts $handle "* high-Q biquad\n.subckt biquad_hq in out\n.ends"
+    puts $handle "* biquad_hq, extracted by the project\n.subckt other a b\n.ends\n* biquad_hq\n.subckt biquad_hq in out\n.ends"
     close $handle
     measure::netlist_origin $directory biquad_hq
 } -cleanup {
