@@ -1,6 +1,6 @@
 # OTA core layout
 
-The folded-cascode OTA (subcircuit `ota_core` of circuits/ota.spice) is drawn by `draw_ota_core` in layout/ota.tcl. Every transistor, resistor and MIM capacitor is an instance of the kit's Magic generators with the schematic's sizes. Our own script only places them and wires them. `magic ... layout/ota_run.tcl` draws the cell alone into build/layout/ota_core.gds.
+The folded-cascode OTA (subcircuit `ota_core` of circuits/ota_core.spice) is drawn by `draw_ota_core` in layout/ota.tcl. Every transistor, resistor and MIM capacitor is an instance of the kit's Magic generators with the schematic's sizes. Our own script only places them and wires them. `magic ... layout/ota_run.tcl` draws the cell alone into build/layout/ota_core.gds.
 
 ## Arrangement
 
@@ -42,15 +42,15 @@ The inner nets of `ota_core` (fold1 to catch2) are labelled as ports as well, ea
 
 Magic writes rppd without EXTBlock (111/0), and the kit's LVS deck then finds no resistor. layout/extblock.py adds it to the GDS after Magic: each resistor's poly grown by 0.18 um, merged across neighbours in the top cell because separate blocks 0.14 um apart break EXTB.b (0.31 um). The top-level script must run it on its own GDS too.
 
-The cell was checked alone with signoff (drc, lvs and pex) on a scratch configuration.
+The cell was checked alone with signoff (drc, lvs and pex) on a scratch configuration that is not kept, so the logs named below are not in the repository. The whole block repeats DRC and LVS with the cell inside it (see the note on the high-Q biquad layout).
 
 | Check | Result | Log |
 |---|---|---|
 | KLayout DRC, kit deck | 0 errors | build/signoff/cell/drc/ |
 | LVS against ota_core with all 20 ports | circuits match uniquely, 67 devices after merging | build/signoff/cell/cells/ota_core/netgen.out |
-| Ties within 20 um (our own KLayout script on the GDS) | no N+ outside the well and no P+ inside it farther than 20 um from a tie | build/check/ties.log |
+| Ties within 20 um (a scratch KLayout script on the GDS) | no N+ outside the well and no P+ inside it farther than 20 um from a tie | build/check/ties.log |
 
-Magic's extraction gives 1,003 fF of wiring capacitance in all. The total on the nets that matter most, from build/signoff/cell/netlists/ota_core.spice:
+Magic's extraction gives 1,003 fF of wiring capacitance in all. The total on the nets that matter most, from the extracted netlist of that run:
 
 | Net | Wiring capacitance (fF) |
 |---|---|

@@ -82,3 +82,7 @@ On exit status 2 no counts are printed. The driver removes old reports before ea
 | the same as an unprivileged user, HOME an empty folder | 137 | 137 | 0 | 0 |
 
 The suite took about 45 s, most of it the 3 s start of each klayout run. It also passed with HOME unset and with HOME empty. Four faults put into copies of the decks each made the suite fail: a square instead of a round reach, no gate subtraction, a run of exactly the threshold counted, and a line of exactly the threshold width counted as wide. `make own-rules` stops with exit status 2 until the block's GDS exists.
+
+## On the drawn block
+
+`make own-rules` on the high-Q biquad (`build/layout/biquad_hq.gds`) reports no violation of either group, in about 5 s. The planted layout fault of the sign-off configuration (tests/faults/switch_row_ties.patch) leaves the switch row's substrate ties out. Applied by hand to a copy, it made `make own-rules` report 32 LU.b violations, the farthest N+ point of the switch row 69.3 um from the nearest tie, and exit 1.
