@@ -1,4 +1,13 @@
 * settling of ota4 and ota5 inside the high-Q biquad, the settle testbench's whole circuit
 * The block is driven by ota3, the low-Q biquad's output stage, and loaded by the monitor ADC's
 * 1 pF and the mux, with the full-range input step of the settle testbench.
+.include circuits/ota_core.spice
+.include circuits/ota.spice
+.include circuits/tgate_core.spice
+.include circuits/tgate.spice
+.include circuits/bias.spice
+.include circuits/clockgen.spice
+.include circuits/prefilter.spice
+.include circuits/inbuf.spice
+.include circuits/testbuf.spice
 .include benches/settle.sp

@@ -1,5 +1,7 @@
 * high-Q Martin-Sedra biquad, bottom-plate switched, as drawn in layout/biquad_hq.tcl
 .include circuits/capacitors.spice
+.include circuits/ota_core.spice
+.include circuits/tgate_core.spice
 .subckt biquad_hq in out mid vgnd vref p1 p1b p2 p2b p1d p1db p2d p2db iba ibb vdd vss
 
 * switch sizes, every L 0.5 um

@@ -6,7 +6,9 @@
 * moves neither figure by more than its tolerance (see the note on the tone-run tolerance).
 * The pivot threshold is lowered from 1e-3 to 1e-5 because, with the OTA catches in, the default
 * took seven times as long to factor the matrix, for the same time points.
-.option xtrtol=3 reltol=1e-3 pivrel=1e-5
+* The 1 TOhm shunt on every node lets source stepping find the operating point (see the
+* settle testbench).
+.option xtrtol=3 reltol=1e-3 pivrel=1e-5 rshunt=1e12
 
 * rest charges on both plates of every unswitched capacitor
 .ic v(xdut.xfilter.pre)={vref} v(xdut.buf)={vref}
