@@ -11,3 +11,7 @@
 .include circuits/inbuf.spice
 .include circuits/testbuf.spice
 .include benches/settle.sp
+
+* In this deck's matrix order the operating point converges at every corner with 1 TOhm, and
+* not at ss_cold and -40 C with the settle testbench's 100 GOhm.
+.option rshunt=1e12

@@ -86,10 +86,11 @@ rsle sle_source sle 50
 + v(xdut.xfilter.xs1.sum)={vgnd} v(xdut.xfilter.xs2.suma)={vgnd} v(xdut.xfilter.xs2.sumb)={vgnd}
 + v(xdut.xfilter.xs3.suma)={vgnd} v(xdut.xfilter.xs3.sumb)={vgnd}
 
-* A 1 TOhm shunt on every node lets source stepping find the operating point that the .ic
-* lines ask for. Without it the drawn biquad's netlist, and the schematic too, failed every
-* stepping method at some corners and the transient fallback left ota1 near 0.93 V.
-.option xtrtol=7 reltol=1e-4 vntol=1e-7 abstol=1e-13 rshunt=1e12
+* A 100 GOhm shunt on every node lets the stepping methods find the operating point that the
+* .ic lines ask for. Without it the drawn biquad's netlist, and the schematic too, failed every
+* stepping method at some corners and the transient fallback left ota1 near 0.93 V. The value
+* that converges turns on the matrix order, see the note on the whole-circuit operating point.
+.option xtrtol=7 reltol=1e-4 vntol=1e-7 abstol=1e-13 rshunt=1e11
 
 .save v(vin_source) v(xdut.buf) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(vout)
 + v(xdut.p1) v(xdut.p2) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5)
