@@ -26,36 +26,32 @@ The output is inverted about vref, because each of the three stages inverts
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from `signoff run
-signoff/filter.toml` as `.ci/run` makes it on a clean clone (commit ad51dad), at tt, ss_cold and
-ff_hot, each at -40 and 95 C where the row asks for both. The table gives the worst value over
-those runs. The whole CI run took 30 minutes on the 8 cores of our machine. Its longest runs are
-the passband run at tt (24 minutes of one core) and the stopband run at tt (21 minutes). The tone
-benches raise their tone over the first 100 us, so their windows open at cycle 150 (passband) and
-200 (stopband) instead of 350 (see the note on tone-run length). The run's verdict is SIGNOFF OPEN,
-because the model, logic and flow rows are not built yet. Rows that are not met or not built yet
-stand in `signoff/pending` with their reasons.
+The whole-circuit rows (tran_gain_5k, power, tran_atten_60k, the settle rows and offset_systematic) simulate the extracted netlist of the drawn high-Q biquad, with every other block from its schematic. Every other row is from the schematic. The figures come from `signoff run signoff/filter.toml` as `.ci/run` made it on a clean clone of commit 31d9945, at tt, ss_cold and ff_hot, each at -40 and 95 C where the row asks for both, and the table gives the worst value over those runs. In that run the settle testbench at tt and -40 C found no operating point, so CI ended 345 passed, 1 failed. The settle testbench's node shunt was then changed (see the note on the whole-circuit operating point), and `signoff sim signoff/filter.toml settle --corner tt --at temp=-40` on the changed deck measured that corner (ota1 to ota5: 126.5, 107.9, 108.3, 131.7 and 104.0 ns), which the settle rows below include. CI was not rerun after that change. The whole CI run took about 60 minutes on the 8 cores of our machine, the analog configuration of the drawn biquad 16 minutes of it. The verdict of the filter's configuration is SIGNOFF OPEN once the settle rows hold, because the model, logic and flow rows are not built yet, and they stand in `signoff/pending` with their reasons.
 
 | row | limit | worst | margin | where | bench |
 |---|---|---|---|---|---|
-| tran_gain_5k | within 0.3 dB | -0.008 dB | 0.29 dB | tt | passband, whole circuit |
-| power | at most 1.1 mW | 0.843 mW | 0.26 mW | tt, test path on | passband, whole circuit |
-| tran_atten_60k | at least 45 dB | 56.69 dB | 11.7 dB | ff_hot | stopband, whole circuit |
-| settle_ota1 | at most 400 ns | 185.7 ns | 214 ns | ff_hot, 95 C | settle, whole circuit |
-| settle_ota2 | at most 400 ns | 172.7 ns | 227 ns | tt, 95 C | settle, whole circuit |
-| settle_ota3 | at most 400 ns | 181.4 ns | 219 ns | tt, 95 C | settle, whole circuit |
-| settle_ota4 | at most 400 ns | 201.5 ns | 199 ns | ff_hot, 95 C | settle, whole circuit |
-| settle_ota5 | at most 400 ns | 213.2 ns | 187 ns | ss_cold, 95 C | settle, whole circuit |
-| pm_ota1 | at least 60 deg | 65.9 deg | 5.9 deg | ff_hot, -40 C | loop, loads as built |
-| pm_ota2 | at least 60 deg | 68.9 deg | 8.9 deg | ff_hot, -40 C | loop, loads as built |
-| pm_ota3 | at least 60 deg | 68.1 deg | 8.1 deg | ff_hot, -40 C | loop, loads as built |
-| pm_ota4 | at least 60 deg | 70.8 deg | 10.8 deg | ff_hot, 95 C | loop, loads as built |
-| pm_ota5 | at least 60 deg | 68.8 deg | 8.8 deg | ff_hot, -40 C | loop, loads as built |
+| tran_gain_5k | within 0.3 dB | -0.0008 dB | 0.30 dB | tt | passband, whole circuit, extracted biquad |
+| power | at most 1.1 mW | 0.843 mW | 0.26 mW | tt, test path on | passband, whole circuit, extracted biquad |
+| tran_atten_60k | at least 45 dB | 56.71 dB | 11.7 dB | ff_hot | stopband, whole circuit, extracted biquad |
+| settle_ota1 | at most 400 ns | 194.0 ns | 206 ns | ff_hot, 95 C | settle, whole circuit, extracted biquad |
+| settle_ota2 | at most 400 ns | 179.9 ns | 220 ns | tt, 95 C | settle, whole circuit, extracted biquad |
+| settle_ota3 | at most 400 ns | 192.3 ns | 208 ns | tt, 95 C | settle, whole circuit, extracted biquad |
+| settle_ota4 | at most 400 ns | 201.0 ns | 199 ns | tt, 95 C | settle, whole circuit, extracted biquad |
+| settle_ota5 | at most 400 ns | 221.2 ns | 179 ns | ss_cold, 95 C | settle, whole circuit, extracted biquad |
+| pm_ota1 | at least 60 deg | 63.6 deg | 3.6 deg | ff_hot, -40 C | loop, loads as built |
+| pm_ota2 | at least 60 deg | 67.0 deg | 7.0 deg | ff_hot, -40 C | loop, loads as built |
+| pm_ota3 | at least 60 deg | 66.2 deg | 6.2 deg | ff_hot, -40 C | loop, loads as built |
+| pm_ota4 | at least 60 deg | 69.1 deg | 9.1 deg | ff_hot, -40 C | loop, loads as built |
+| pm_ota5 | at least 60 deg | 66.8 deg | 6.8 deg | ff_hot, -40 C | loop, loads as built |
 | settle_buffer_rise | at most 400 ns | 256.8 ns | 143 ns | ss_cold, -40 C | testbuf, through the mux |
 | settle_buffer_fall | at most 400 ns | 135.6 ns | 264 ns | ss_cold, 95 C | testbuf, through the mux |
 | pm_buffer_low, mid, high | at least 60 deg | 64.7 deg (mid) | 4.7 deg | ss_cold, -40 C | testbuf, through the mux |
 | pm_inbuf_low, mid, high | at least 60 deg | 69.8 deg (high) | 9.8 deg | ff_hot, -40 C | inbuf, first-order section as load |
 | model, step, logic and flow rows | | not built yet (pending) | | | |
+
+The phase margins are about 2 degrees lower than before the biquad was drawn, because the OTA's
+wire estimates are now the drawn cell's extracted wiring (4 fF on each folding node became 92 and
+74 fF). The note on the high-Q biquad against its schematic compares the figures in detail.
 
 The project holds some figures to budgets of the plan as rows of its own, outside the locked
 limits:
@@ -65,7 +61,7 @@ limits:
 | offset_ota1 to offset_ota5 | sigma at most 1.1 mV | 0.573 mV (ota2) | 0.53 mV | tt, 95 C | offset, 30 samples |
 | offset_inbuf | sigma at most 1.1 mV | 0.476 mV | 0.62 mV | tt, -40 C | offset, 30 samples |
 | offset_amplifiers | within 12 mV at 3 sigma | -7.24 mV | 4.8 mV | ff_hot, 95 C | offset, 30 samples |
-| offset_systematic | within 4 mV | -1.00 mV | 3.0 mV | ff_hot | stopband, whole circuit |
+| offset_systematic | within 4 mV | +0.65 mV | 3.3 mV | ss_cold | stopband, whole circuit, extracted biquad |
 | inbuf_follow_error | within 1.2 mV | -0.36 mV | 0.84 mV | ff_hot, 95 C | inbuf_follow, 0.35 to 0.75 V |
 | inbuf_gain_error | within 0.03 dB | -0.0095 dB | 0.020 dB | ff_hot, 95 C | inbuf_follow |
 | testbuf_follow_error | within 2 mV | -1.16 mV | 0.84 mV | ss_cold, 95 C | testbuf_follow, into the pin load |
@@ -102,7 +98,7 @@ The high-Q biquad (ota4, ota5, c10 to c23 and their sixteen switches) is drawn b
 from `layout/biquad_hq.tcl`, about 286 um square. The two OTAs sit at the bottom, the switch row
 across the middle, and the two capacitor arrays on top, each in common centroid with a ring of
 dummy units. The notes on the biquad layout, the OTA layout and the capacitor arrays describe
-it. `signoff run signoff/biquad_hq.toml` checks it (kind analog):
+it. `signoff run signoff/biquad_hq.toml` checks it (kind analog). In the CI run of commit 31d9945 it gave:
 
 | check | result |
 |---|---|
@@ -121,7 +117,7 @@ dropped (`layout/reduce_netlist.tcl`), every wiring capacitor kept.
 
 Two commands from a fresh clone. The main job runs the capacitor synthesis and the whole-circuit
 passband run at tt, and writes `doc/plots/passband_tt.png` (output against input). The run
-takes about 24 minutes of one core (gnuplot draws the plot):
+takes about 30 minutes of one core (gnuplot draws the plot):
 
     make passband
 
