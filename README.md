@@ -26,7 +26,7 @@ The output is inverted about vref, because each of the three stages inverts
 
 ## Results
 
-The whole-circuit rows (tran_gain_5k, power, tran_atten_60k, the settle rows and offset_systematic) simulate the extracted netlist of the drawn high-Q biquad, with every other block from its schematic. Every other row is from the schematic. The figures come from `signoff run signoff/filter.toml` as `.ci/run` made it on a clean clone of commit 31d9945, at tt, ss_cold and ff_hot, each at -40 and 95 C where the row asks for both, and the table gives the worst value over those runs. In that run the settle testbench at tt and -40 C found no operating point, so CI ended 345 passed, 1 failed. The settle testbench's node shunt was then changed (see the note on the whole-circuit operating point), and `signoff sim signoff/filter.toml settle --corner tt --at temp=-40` on the changed deck measured that corner (ota1 to ota5: 126.5, 107.9, 108.3, 131.7 and 104.0 ns), which the settle rows below include. CI was not rerun after that change. The whole CI run took about 60 minutes on the 8 cores of our machine, the analog configuration of the drawn biquad 16 minutes of it. The verdict of the filter's configuration is SIGNOFF OPEN once the settle rows hold, because the model, logic and flow rows are not built yet, and they stand in `signoff/pending` with their reasons.
+The whole-circuit rows (tran_gain_5k, power, tran_atten_60k, the settle rows and offset_systematic) simulate the extracted netlist of the drawn high-Q biquad, with every other block from its schematic. Every other row is from the schematic. The figures come from `signoff run signoff/filter.toml` as `.ci/run` made it on a clean clone of commit 31d9945, at tt, ss_cold and ff_hot, each at -40 and 95 C where the row asks for both, and the table gives the worst value over those runs. In that run the settle testbench at tt and -40 C found no operating point, so CI ended 345 passed, 1 failed. The settle testbench's node shunt was then changed (see the note on the whole-circuit operating point), and `signoff sim signoff/filter.toml settle --corner tt --at temp=-40` on the changed deck measured that corner (ota1 to ota5: 126.5, 107.9, 108.3, 131.7 and 104.0 ns), which the settle rows below include. CI was not rerun after that change. The whole CI run took about 60 minutes on the 8 cores of our machine, the analog configuration of the drawn biquad 16 minutes of it. Every other failure of that run is a row of `signoff/pending` (the model, logic and flow rows are not built yet).
 
 | row | limit | worst | margin | where | bench |
 |---|---|---|---|---|---|
