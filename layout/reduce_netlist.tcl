@@ -56,7 +56,7 @@ set devices {}
 set kept {}
 set grounded {}
 set ground {}
-set counts {fingers 0 merged 0 dummies 0 couplings 0 lumped 0}
+set counts {fingers 0 merged 0 dummies 0 lumped 0}
 set inside 0
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
@@ -92,7 +92,6 @@ foreach line $lines {
     if {[string match x* $head]} {
         set nets {}
         set parameters {}
-        set model {}
         foreach word [lrange $words 1 end] {
             if {[string match *=* $word]} {
                 lassign [split $word =] key value
@@ -161,7 +160,6 @@ foreach line $lines {
             lappend kept $line
             continue
         }
-        dict incr counts couplings
         dict incr counts lumped
         foreach net [list $first $second] {
             if {[dict exists $grounded $net]} {
